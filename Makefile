@@ -6,19 +6,24 @@ VIN ?= 0.55
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: typ corners test check cases layout pex model yield compare datasheet
+.PHONY: typ corners test check cases pydeps layout pex model yield compare datasheet
 
-# run the pump at typical and print its figures
-typ:
-	$(SIGNOFF) sim $(CONFIG) pump --corner tt --at vdd=0.6
+# install the Python packages that the measurement and its tests import, where missing
+pydeps:
+	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
+
+# run the pump once at typical and print its figures
+typ: pydeps
+	$(SIGNOFF) sim $(CONFIG) pump --corner tt --at vdd=0.6 --samples 0
 
 # run the pump at every corner, then the mismatch seeds at slow and cold
-corners:
+corners: pydeps
 	$(SIGNOFF) sim $(CONFIG) pump --corner tt,slow_cold,fast_hot --at vdd=$(VIN) --samples 0 --out build/corners/nominal
 	$(SIGNOFF) sim $(CONFIG) pump --corner slow_cold --at vdd=$(VIN) --samples 10 --out build/corners/seeds
 
 # test the measurement code
-test:
+test: pydeps
 	$(PYTHON) -m pytest
 
 # regenerate the measurement test waveform

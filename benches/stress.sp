@@ -1,12 +1,14 @@
 Lepvo pump, unloaded, terminal and body stress from 0 V
-.include ../cells/lepvo_core.spice
 .include ../cells/lepvo.spice
 
 .param vdd=0.75
 
 * supply and clock
-vin vin 0 {vdd}
-vclk clkx 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
+* The supply rises from 0 V in 1 us, with every other node at 0 V, and the clock swings to the
+* supply as it rises.
+vin vin 0 pwl(0 0 1u {vdd})
+vclk clkn 0 pulse(0 1 100n 1n 1n 99n 200n)
+bclk clkx 0 v=v(vin)*v(clkn)
 rclk clkx clk 1k
 
 * pump and sensor, no DC load

@@ -1,12 +1,19 @@
 * Lepvo pump core
-.subckt lepvo_core ph1 ph2 out vin vss
+.include lepvo_fin1.spice
+.include lepvo_fin2.spice
+.include lepvo_killfin.spice
+.include lepvo_drv4.spice
+.include lepvo_stage.spice
+.include lepvo_output.spice
 
-* clock drivers
-xd1 ph1 clk1 k1 d1 vin vss lepvo_drv1
-xd2 ph2 clk2 k2 vin vss lepvo_drv2
-xd4 clk1 d1 clk4 vin vss lepvo_drv4 $ clk4: low inside clk1's high time, ends a stage early; MO's gate through C4
-xd5 k1 clk5 vin vss lepvo_kill $ clk5: clk1's complement one driver stage early; kills MS2
-xd3 k2 clk3 vin vss lepvo_kill $ clk3: clk2's complement one driver stage early; kills MS1 and MS3
+.subckt lepvo_core e1 early1 ka1 e2 ka2 out vin vss
+
+* final clock stages
+xf1 e1 clk1 vin vss lepvo_fin1
+xf2 e2 clk2 vin vss lepvo_fin2
+xd4 clk1 early1 clk4 vin vss lepvo_drv4 $ clk4: low inside clk1's high time, ends a stage early; MO's gate through C4
+xk5 ka1 clk5 vin vss lepvo_killfin $ clk5: clk1's complement one driver stage early; kills MS2
+xk3 ka2 clk3 vin vss lepvo_killfin $ clk3: clk2's complement one driver stage early; kills MS1 and MS3
 
 * pump stages
 xs1 vin n1 n2 clk1 clk3 pw1 nwp1 vss lepvo_stage

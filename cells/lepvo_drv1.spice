@@ -1,7 +1,9 @@
-* Lepvo clk1 driver
-* Two stage outputs leave the cell: kill (stage 3, the clock's complement three stages ahead)
-* feeds the kill clock of MS2, and early (stage 4, the clock two stages ahead) feeds clk4.
-.subckt lepvo_drv1 in out kill early vin vss
+* Lepvo clk1 pre-driver
+* Stages 1 to 5 of the clk1 driver; the final stage (lepvo_fin1) is in the core. Three stage
+* outputs leave the cell: kill (stage 3, the clock's complement three stages ahead) feeds the
+* kill clock of MS2, early (stage 4, the clock two stages ahead) feeds clk4, and e (stage 5)
+* drives the final stage.
+.subckt lepvo_drv1 in e kill early vin vss
 * stage 1
 XM1n a in vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1.2 um: about 1/2.5 of the next stage
 XM1p a in vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.6 um: about Wn/4 (PMOS 4x stronger per um at slow_cold), 0.42 um least
@@ -17,7 +19,4 @@ XM4p early kill vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=7 nf=2 ad=2.03 as=2
 * stage 5
 XM5n e early vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=70 nf=14 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ 70 um: about 1/2.5 of the next stage
 XM5p e early vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=18 nf=4 ad=3.915 as=3.915 pd=28.74 ps=28.74 $ 18 um: about Wn/4 (PMOS 4x stronger per um at slow_cold), 0.42 um least
-* stage 6 driving the clock
-XM6n out e vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=150 nf=30 ad=23.2 as=23.2 pd=169.3 ps=169.3 $ 150 um at L 0.5: sinks about 1.2x the mean edge current of C1, C3 and C6 at slow_cold
-XM6p out e vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=100 nf=20 ad=15.95 as=15.95 pd=116.4 ps=116.4 $ 100 um: PMOS current falls with Vds, so this width keeps the high residual near 25 mV at slow_cold
 .ends

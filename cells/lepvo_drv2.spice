@@ -1,6 +1,8 @@
-* Lepvo clk2 driver
-* kill (stage 3, the clock's complement three stages ahead) feeds the kill clock of MS1 and MS3.
-.subckt lepvo_drv2 in out kill vin vss
+* Lepvo clk2 pre-driver
+* Stages 1 to 5 of the clk2 driver; the final stage (lepvo_fin2) is in the core. kill (stage 3,
+* the clock's complement three stages ahead) feeds the kill clock of MS1 and MS3, and e
+* (stage 5) drives the final stage.
+.subckt lepvo_drv2 in e kill vin vss
 * stage 1
 XM1n a in vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.6 um: about 1/2.5 of the next stage
 XM1p a in vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.42 um: about Wn/4 (PMOS 4x stronger per um at slow_cold), 0.42 um least
@@ -16,7 +18,4 @@ XM4p d kill vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.5 nf=1 ad=1.015 as=1.
 * stage 5
 XM5n e d vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=35 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 35 um: about 1/2.5 of the next stage
 XM5p e d vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=9 nf=2 ad=2.61 as=2.61 pd=19.16 ps=19.16 $ 9 um: about Wn/4 (PMOS 4x stronger per um at slow_cold), 0.42 um least
-* stage 6 driving the clock
-XM6n out e vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=75 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ 75 um at L 0.5: sinks about 1.2x the mean edge current of C2 and C5 at slow_cold
-XM6p out e vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=50 nf=10 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ 50 um: PMOS current falls with Vds, so this width keeps the high residual near 25 mV at slow_cold
 .ends

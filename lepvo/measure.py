@@ -11,6 +11,7 @@ from lepvo.rawfile import WaveformError
 
 PERIOD = 200e-9
 WINDOW = (25e-6, 30e-6)
+STEP_WINDOW = (35e-6, 40e-6)
 SINK_A = 5e-6
 SINK_KNEE_V = 0.1
 START_FRACTION = 0.9
@@ -164,6 +165,16 @@ def stress_figures(waves, devices):
             "terminal_worst": worst_terminal, "body_worst": worst_body}
 
 
+def step_figures(time, vout, window=STEP_WINDOW):
+    """vout_min_v and vout_v of the output over the window after the supply has stepped down."""
+    time = _checked_time(np.asarray(time, float), window)
+    vout = np.asarray(vout, float)
+    if time.size != vout.size:
+        raise WaveformError("vectors of different lengths")
+    inside = _inside(time, vout, *window)[1]
+    return {"vout_min_v": float(inside.min()), "vout_v": _mean(time, vout, *window)}
+
+
 def _print(figures):
     for name, value in figures.items():
         if isinstance(value, float):
@@ -236,12 +247,20 @@ def stress_main(folder):
     _print(figures)
 
 
+def step_main(folder):
+    waves = rawfile.read(Path(folder) / "step.raw")
+    _print(step_figures(_vector(waves, "time"), _vector(waves, "v(out)")))
+
+
+MODES = {"pump": pump_main, "stress": stress_main, "step": step_main}
+
+
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("pump", "stress"):
-        print("usage: python3 -m lepvo.measure pump|stress RUN_FOLDER", file=sys.stderr)
+    if len(argv) != 3 or argv[1] not in MODES:
+        print("usage: python3 -m lepvo.measure pump|stress|step RUN_FOLDER", file=sys.stderr)
         return 2
     try:
-        (pump_main if argv[1] == "pump" else stress_main)(argv[2])
+        MODES[argv[1]](argv[2])
     except (WaveformError, netlist.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -227,3 +227,37 @@ def test_running_pump_with_a_dead_switch_fails():
     time, waves = dead_pump_waves()
     with pytest.raises(WaveformError, match="no charge forwards"):
         measure.pump_switches(time, waves, started=True)
+
+
+def step_waves(low=1.7, dip=1.65, at=37e-6):
+    time = np.linspace(0, 40e-6, 40 * 200 + 1)
+    vout = np.where(time < 20e-6, 2.8, low + (2.8 - low) * np.exp(-(time - 20e-6).clip(0) / 2e-6))
+    return time, np.where(np.abs(time - at) < 50e-9, dip, vout)
+
+
+@pytest.mark.parametrize("at", [36e-6, 39e-6])
+def test_step_takes_the_least_output_after_the_step(at):
+    print("measuring a stepped-down output with one dip")
+    time, vout = step_waves(at=at)
+    found = measure.step_figures(time, vout)
+    assert found["vout_min_v"] == pytest.approx(1.65, abs=1e-3)
+    assert found["vout_v"] == pytest.approx(1.7, abs=2e-3)
+
+
+def test_step_before_the_window_is_not_counted():
+    time, vout = step_waves(at=30e-6, dip=0.5)
+    assert measure.step_figures(time, vout)["vout_min_v"] == pytest.approx(1.7, abs=2e-3)
+
+
+def test_step_run_too_short_fails():
+    time, vout = step_waves()
+    keep = time < 38e-6
+    with pytest.raises(WaveformError, match="does not cover"):
+        measure.step_figures(time[keep], vout[keep])
+
+
+def test_step_command_fails_on_missing_output(tmp_path, capsys):
+    time, vout = step_waves()
+    rawfile.write(tmp_path / "step.raw", {"time": time, "v(vin)": vout})
+    assert measure.main(["measure", "step", str(tmp_path)]) == 1
+    assert "no vector v(out)" in capsys.readouterr().err
