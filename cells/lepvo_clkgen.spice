@@ -16,9 +16,6 @@ XMN2a ph2 ct vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 
 XMN2b ph2 f1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches MN1b
 XMP2a m2 f1 vin vin sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches MP1a
 XMP2b ph2 ct m2 vin sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches MP1b
-* load on ph2 matching the larger one on ph1
-XMDn vss ph2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ gate area of drv1 input and NAND less that of drv2 input (NMOS)
-XMDp vin ph2 vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.9 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ gate area of drv1 input and NAND less that of drv2 input (PMOS)
 * feedback delay from ph1
 XMF1an f1b ph1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: only the rise of f1b sets the dead time
 XMF1ap f1b ph1 vin vin sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide: rise of f1b is part of the dead time; L 0.5 um

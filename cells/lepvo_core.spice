@@ -6,14 +6,15 @@
 .include lepvo_stage.spice
 .include lepvo_output.spice
 
-.subckt lepvo_core e1 early1 ka1 e2 ka2 out vin vss
+.subckt lepvo_core pu1 pd1 pu2 pd2 early2 ka1 ka2 out vin vss
 
 * final clock stages
-xf1 e1 clk1 vin vss lepvo_fin1
-xf2 e2 clk2 vin vss lepvo_fin2
-xd4 clk1 early1 clk4 vin vss lepvo_drv4 $ clk4: low inside clk1's high time, ends a stage early; MO's gate through C4
-xk5 ka1 clk5 vin vss lepvo_killfin $ clk5: clk1's complement one driver stage early; kills MS2
-xk3 ka2 clk3 vin vss lepvo_killfin $ clk3: clk2's complement one driver stage early; kills MS1 and MS3
+* pu1, pd1: bootstrapped gates of clk1's PMOS and NMOS; pu2, pd2 those of clk2 (lepvo_drv1, lepvo_drv2)
+xf1 pu1 pd1 clk1 vin vss lepvo_fin1
+xf2 pu2 pd2 clk2 vin vss lepvo_fin2
+xd4 clk1 early2 clk4 vin vss lepvo_drv4 $ clk4: low inside clk1's high time; rises with NOT ph2, before pd1 pulls clk1 down; MO's gate through C4
+xk3 ka1 clk3 vin vss lepvo_killfin $ clk3: ph1 through four stages, a stage before pd2 pulls clk2 down; kills MS1 and MS3
+xk5 ka2 clk5 vin vss lepvo_killfin $ clk5: ph2 through four stages, a stage before pd1 pulls clk1 down; kills MS2
 
 * pump stages
 xs1 vin n1 n2 clk1 clk3 pw1 nwp1 vss lepvo_stage

@@ -1,6 +1,7 @@
 * Lepvo clk1 final stage
-* Stage 6 of the clk1 driver, driven by lepvo_drv1's stage 5.
-.subckt lepvo_fin1 e out vin vss
-XM6n out e vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=150 nf=30 ad=23.2 as=23.2 pd=169.3 ps=169.3 $ 150 um at L 0.5: sinks about 1.2x the mean edge current of C1, C3 and C6 at slow_cold
-XM6p out e vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=100 nf=20 ad=15.95 as=15.95 pd=116.4 ps=116.4 $ 100 um: PMOS current falls with Vds, so this width keeps the high residual near 25 mV at slow_cold
+* The two final devices of clk1, each with its own bootstrapped gate: pu from lepvo_drv1 (low on ph1),
+* pd from lepvo_drv2 (high on ph2). The clock generator's dead time keeps them from conducting together.
+.subckt lepvo_fin1 pu pd out vin vss
+XMP out pu vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=8 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ 40 um at 2 Vin of drive: about 230 ohm at slow_cold, against 1.8 kohm for 100 um at Vin; clk1 carries C1, C3 and C6
+XMN out pd vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=20 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ 20 um at 2 Vin of drive: about 125 ohm at slow_cold, against 880 ohm for 150 um at Vin
 .ends

@@ -2,8 +2,9 @@
 .subckt lepvo_output n2 n3 n5 out clk1 clk2 clk4 nwo pwo dnw vss
 
 * output switch
-* 40 um: passes 1 pC a cycle inside clk4's low time at 0.1 V overdrive, slow_cold
-XMO out n4 n3 nwo sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=4 ad=8.7 as=8.7 pd=61.74 ps=61.74
+* 80 um: at slow_cold its gate has only about 0.5 V of drive while the pump starts, and 40 um left the
+* loaded pump resting at 0.07 V (pump bench, slow_cold, 0.55 V); 80 um starts it
+XMO out n4 n3 nwo sky130_fd_pr__pfet_01v8_lvt L=0.35 W=80 nf=8 ad=17.4 as=17.4 pd=123.5 ps=123.5
 
 * n-well select
 * 1 um: charges only MO's n-well
@@ -22,8 +23,8 @@ XMD4 n3 n3 n4 pwo sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1
 * Keep MB4 one device: a stacked pair's middle node is pumped below n2 by channel charge.
 * 0.42/20 um, longest single device: about 1 uA while n3 is high, tt
 XMB4 n4 n3 n2 pwo sky130_fd_pr__nfet_01v8_lvt L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 1 pF: ten times MO's gate charge
-XC4 n4 clk4 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+* 2 pF: about ten times MO's gate
+XC4 n4 clk4 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 
 * MP3 source pair
 * 10 um: refreshes n5 after MS3's gate charge within clk1's high time, slow_cold

@@ -88,3 +88,33 @@ Junctions in the schematic
 The well junctions in lepvo_core are capacitances at the kit diode's 0.35 fF/um2, not the
 kit's junction diode, which carried an unexplained current in the transient. The stress bench
 still counts each of them in body_v as a junction, anode against cathode.
+
+Final clock stages with bootstrapped gates, split by phase
+----------------------------------------------------------
+
+In the plan each clock has a six-stage tapered driver at Vin, and its final inverter's gates
+swing Vin. At slow_cold, 0.55 V, Vin is about the lvt threshold: the final 150 um NMOS and
+100 um PMOS carried about 0.3 uA/um at 50 mV, clk1 sagged to 0.4 V under the pump's
+transfer, and the loaded pump rested at 0.027 V (pump bench, schematic).
+
+In the circuit each clock's final PMOS and final NMOS have separate gates, each pushed
+beyond the rails by a small bootstrap capacitor, so every final device sees about 2 Vin of
+gate drive. lepvo_drv1, on ph1, drives the gate of clk1's PMOS (pu1, from vin down to about
+-0.8 Vin) and of clk2's NMOS (pd2, from vss up to about 1.8 Vin); lepvo_drv2 does the same on
+ph2 for clk2's PMOS and clk1's NMOS. A clock's pull-up and pull-down are thus switched by the
+two non-overlapping phases, and the clock generator's dead time is their break-before-make
+at every corner. Each bootstrap node is reset to its rail by a switch whose own gate is
+bootstrapped (MRX, MRY), so no turn-off depends on Vin exceeding a threshold.
+
+The final devices (lepvo_fin1: PMOS 40 um and NMOS 20 um; lepvo_fin2: 20 um and 10 um, all
+at L 0.35 um) are in the drawn core; the bootstrap circuits are pre-driver stages outside it.
+The kill clocks now come from each phase's own pre-driver: clk3 (kills MS_1 and MS_3) is ph1
+four stages late, a stage before pd2 pulls clk2 down, and clk5 (kills MS_2) is ph2 four stages
+late. clk4 is the NAND of clk1 and NOT ph2 three stages late, so it rises before pd1 pulls
+clk1 down.
+
+Cost: four MIM bootstrap capacitors of 0.1 to 1 pF and 24 small devices a pre-driver; MO is
+80 um (was 40) and C4 2 pF (was 1), because MO's gate has only about 0.5 V of drive while
+the pump starts at slow_cold. The whole pump at tt, 0.6 V draws 39.7 uA at 47.1 % efficiency
+(was 39.7 uA and 46.9 %), and at slow_cold, 0.55 V gives 1.86 V with a 21.7 us start-up
+(was 0.027 V); both from the pump bench on the schematic, signoff sim.

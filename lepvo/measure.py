@@ -247,17 +247,26 @@ def stress_main(folder):
     _print(figures)
 
 
+def core_main(folder):
+    waves = rawfile.read(Path(folder) / "core.raw")
+    figures = pump_figures(_vector(waves, "time"), _vector(waves, "v(out)"), _vector(waves, "v(vin)"),
+                           _vector(waves, "i(vin)", "vin#branch"))
+    if not figures.pop("started"):
+        print(f"startup: the output settles at {figures['vout_v']:.3f} V, below {START_FLOOR_VIN} times the supply")
+    _print(figures)
+
+
 def step_main(folder):
     waves = rawfile.read(Path(folder) / "step.raw")
     _print(step_figures(_vector(waves, "time"), _vector(waves, "v(out)")))
 
 
-MODES = {"pump": pump_main, "stress": stress_main, "step": step_main}
+MODES = {"pump": pump_main, "stress": stress_main, "step": step_main, "core": core_main}
 
 
 def main(argv):
     if len(argv) != 3 or argv[1] not in MODES:
-        print("usage: python3 -m lepvo.measure pump|stress|step RUN_FOLDER", file=sys.stderr)
+        print("usage: python3 -m lepvo.measure pump|stress|step|core RUN_FOLDER", file=sys.stderr)
         return 2
     try:
         MODES[argv[1]](argv[2])

@@ -261,3 +261,15 @@ def test_step_command_fails_on_missing_output(tmp_path, capsys):
     rawfile.write(tmp_path / "step.raw", {"time": time, "v(vin)": vout})
     assert measure.main(["measure", "step", str(tmp_path)]) == 1
     assert "no vector v(out)" in capsys.readouterr().err
+
+
+def test_core_command_reads_the_core_run(tmp_path, capsys):
+    print("measuring the ideal pump waveform as a core run")
+    (tmp_path / "core.raw").write_bytes((CASES / "pump_ideal.txt").read_bytes())
+    assert measure.main(["measure", "core", str(tmp_path)]) == 0
+    assert "vout_v = 2.2" in capsys.readouterr().out
+
+
+def test_core_command_fails_without_a_run(tmp_path, capsys):
+    assert measure.main(["measure", "core", str(tmp_path)]) == 1
+    assert "no such" in capsys.readouterr().err
