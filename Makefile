@@ -6,7 +6,7 @@ VIN ?= 0.55
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: typ corners test check cases pydeps layout pex model yield compare datasheet
+.PHONY: typ corners block test check cases pydeps layout pex model yield compare datasheet
 
 # install the Python packages that the measurement and its tests import, where missing
 pydeps:
@@ -21,6 +21,13 @@ typ: pydeps
 corners: pydeps
 	$(SIGNOFF) sim $(CONFIG) pump --corner tt,slow_cold,fast_hot --at vdd=$(VIN) --samples 0 --out build/corners/nominal
 	$(SIGNOFF) sim $(CONFIG) pump --corner slow_cold --at vdd=$(VIN) --samples 10 --out build/corners/seeds
+
+# run one block bench (clock, stage or output) at one corner on the schematic:
+# make block BENCH=stage CORNER=slow_cold VIN=0.55
+BENCH ?= stage
+CORNER ?= tt
+block: pydeps
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --at vdd=$(VIN) --samples 0 --schematic --out build/blocks
 
 # test the measurement code
 test: pydeps

@@ -1,14 +1,13 @@
 * Lepvo clock generator and drivers bench
-* Corner: change the .lib section, vin and .temp together (tt 0.6 V 27 C;
-* ss 0.55 V 0 C; ff 0.75 V 70 C; ff 0.55 V 70 C).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vin=0.6
-.temp 27
+* Run at any corner with signoff sim (signoff/lepvo.toml, bench clock), which supplies the models,
+* the temperature and vdd.
+.param vdd=0.6
+.param vin={vdd}
 .include ../../cells/lepvo_clkgen.spice
 .include ../../cells/lepvo_drv1.spice
 .include ../../cells/lepvo_drv2.spice
-.include ../../cells/lepvo_drv4.spice
 .include ../../cells/lepvo_kill.spice
+.include ../../cells/lepvo_core.spice
 
 * supply, with a zero-volt source in each block's supply to read its current
 Vvin vin 0 {vin}
@@ -22,12 +21,17 @@ Vck ext 0 PULSE(0 {vin} 10n 1n 1n 99n 200n)
 Rck ext clk 1k
 
 Xcg clk ph1 ph2 vin_cg 0 lepvo_clkgen
-Xd1 ph1 clk1d k1 d1 vin_d1 0 lepvo_drv1
-Xd2 ph2 clk2d k2 vin_d2 0 lepvo_drv2
-Xd4 clk1 d1 clk4d vin_d4 0 lepvo_drv4
+Xd1 ph1 pu1 pd2 k1 e1 vin_d1 0 lepvo_drv1
+Xd2 ph2 pu2 pd1 k2 e2 vin_d2 0 lepvo_drv2
+* final stages, as in the core, on the drivers' supply
+Xf1 pu1 pd1 clk1d vin_d1 0 lepvo_fin1
+Xf2 pu2 pd2 clk2d vin_d2 0 lepvo_fin2
+Xd4 clk1 e2 clk4d vin_d4 0 lepvo_drv4
 * kill clocks, each loaded by an estimated 0.3 pF for its kill capacitors' floating nodes
-Xd5 k1 clk5 vin_d4 0 lepvo_kill
-Xd3 k2 clk3 vin_d4 0 lepvo_kill
+Xa1 k1 ka1 vin_d4 0 lepvo_kill
+Xk3 ka1 clk3 vin_d4 0 lepvo_killfin
+Xa2 k2 ka2 vin_d4 0 lepvo_kill
+Xk5 ka2 clk5 vin_d4 0 lepvo_killfin
 Ck5 clk5 0 0.3p
 Ck3 clk3 0 0.3p
 * zero-volt sources reading each driver's output current
@@ -35,13 +39,13 @@ Vo1 clk1d clk1 0
 Vo2 clk2d clk2 0
 Vo4 clk4d clk4 0
 
-* pumping capacitors: cap_mim_m3_1, 122.4 um square = 30.0 pF, 22.2 um square = 1.00 pF
+* pumping capacitors: cap_mim_m3_1, 122.4 um square = 30.0 pF, 22.2 um square = 1.00 pF, 31.6 um square = 2.0 pF
 XC1 n1 clk1 sky130_fd_pr__cap_mim_m3_1 W=122.4 L=122.4
 XC3 n3 clk1 sky130_fd_pr__cap_mim_m3_1 W=122.4 L=122.4
 XC6 n6 clk1 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 XC2 n2 clk2 sky130_fd_pr__cap_mim_m3_1 W=122.4 L=122.4
 XC5 n5 clk2 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-XC4 n4 clk4 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+XC4 n4 clk4 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 * bottom-plate parasitic estimate, 0.2 pF per 30 pF capacitor
 Cb1 clk1 0 0.4p
 Cb2 clk2 0 0.2p
@@ -62,17 +66,17 @@ Cp4 n4 0 0.1p
 Rp4 n4 top 300k
 
 .save v(vin) v(clk) v(ph1) v(ph2) v(clk1) v(clk2) v(clk4) i(vcg) i(vd1) i(vd2) i(vd4) i(vo1) i(vo2) i(vo4) i(vvin)
-.tran 0.1n 3u 0 0.1n
+.tran 0.1n 3u 0 0.1n uic
 
 .control
 set num_threads=1
 run
-meas tran vdd avg v(vin) from=1u to=3u
-let c1 = v(clk1)/vdd
-let c2 = v(clk2)/vdd
-let c4 = v(clk4)/vdd
-let p1 = v(ph1)/vdd
-let p2 = v(ph2)/vdd
+meas tran vsup avg v(vin) from=1u to=3u
+let c1 = v(clk1)/vsup
+let c2 = v(clk2)/vsup
+let c4 = v(clk4)/vsup
+let p1 = v(ph1)/vsup
+let p2 = v(ph2)/vsup
 * one steady cycle after 2 us: clk1 falls, clk2 rises, clk2 falls, clk1 rises
 meas tran t1f when c1=0.5 fall=1 td=2u
 meas tran t2r when c2=0.5 rise=1 td=$&t1f
@@ -131,10 +135,10 @@ meas tran r2f find c2 at=$&s1r
 meas tran t2f2 when c2=0.5 fall=1 td=$&t2r
 meas tran r1r max c1 from=$&t1r to=$&t1f2
 meas tran r2r max c2 from=$&t2r to=$&t2f2
-let clk1_fall_residual_mv = r1f*vdd*1e3
-let clk2_fall_residual_mv = r2f*vdd*1e3
-let clk1_rise_residual_mv = (1 - r1r)*vdd*1e3
-let clk2_rise_residual_mv = (1 - r2r)*vdd*1e3
+let clk1_fall_residual_mv = r1f*vsup*1e3
+let clk2_fall_residual_mv = r2f*vsup*1e3
+let clk1_rise_residual_mv = (1 - r1r)*vsup*1e3
+let clk2_rise_residual_mv = (1 - r2r)*vsup*1e3
 * mean supply currents over 1 to 3 us
 meas tran icg avg i(vcg) from=1u to=3u
 meas tran id1 avg i(vd1) from=1u to=3u
@@ -156,7 +160,7 @@ let iload_ua = (il1 + il2 + il4)*1e6
 let idrivers_switching_ua = (id1 + id2 + id4 - il1 - il2 - il4)*1e6
 let itotal_ua = (icg + id1 + id2 + id4)*1e6
 echo
-let vin_v = vdd
+let vin_v = vsup
 print vin_v
 print dead_12_ns
 print dead_21_ns

@@ -1,6 +1,6 @@
 * Lepvo output stage bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
+* Run at any corner with signoff sim (signoff/lepvo.toml, bench output), which supplies the models,
+* the temperature and vdd.
 .param vdd=0.6
 .csparam vin={vdd}
 .include ../../cells/lepvo_output.spice
@@ -32,11 +32,12 @@ xmp3 g3 n3 n5 n5 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=
 xmn3 g3 n3 n2 n2 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xms3 n3 g3 n3 n2 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=30 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16
 
-* well junctions, estimated
-xdnwo 0 nwo sky130_fd_pr__model__parasitic__diode_ps2dn area=300 perim=70
-xddnw 0 dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
-xdpw2 pwo dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=60 perim=40
-xdpwo out dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=80 perim=40
+* well junctions, estimated, as their capacitance at the kit diode's 0.35 fF/um2 (the kit's
+* junction diode carries a non-physical transient current near 0 V bias and stalls the time step)
+cjdnwo 0 nwo 0.105p $ 300 um2
+cjddnw 0 dnw 0.14p $ 400 um2
+cjpw2 pwo dnw 21f $ 60 um2
+cjpwo out dnw 28f $ 80 um2
 
 * device under test
 xo n2 n3 n5 out clk1 clk2 clk4 nwo pwo dnw 0 lepvo_output

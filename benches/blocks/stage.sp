@@ -1,10 +1,10 @@
 * Lepvo pump stage bench
-* Corner: change the .lib section, the .param line, .temp, the .ic levels and the
-* first lets of the control block together
-* (tt 0.6 V 27 C, edge 6.25 ns, dead 3 ns; ss 0.55 V 0 C, 37.5 ns, 5 ns; ff 0.75 V 70 C, 2 ns, 2 ns).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vin=0.6 edge=6.25n dead=3n
-.temp 27
+* Run at any corner with signoff sim (signoff/lepvo.toml, bench stage), which supplies the models,
+* the temperature and vdd. The ideal clocks keep the drivers' edges and dead time at typical
+* (edge 6.25 ns, dead 3 ns) at every corner; the drivers' own timing is the clock bench's, and
+* the whole pump's the pump bench's.
+.param vdd=0.6
+.param vin={vdd} edge=6.25n dead=3n
 .include ../../cells/lepvo_stage.spice
 
 * clocks: 5 MHz, linear edges (10-90% in 0.8 edge), both low for dead at each change
@@ -53,7 +53,7 @@ Bn5 n5s 0 V=v(out)+v(clk2)
 Rn5 n5s n5 1k
 Cn5 n5 0 1p
 
-.ic v(n1)=0.6 v(n2)=1.2 v(n3)=1.8 v(out)=2.05
+.ic v(n1)={vin} v(n2)={2*vin} v(n3)={3*vin} v(out)={3.4*vin}
 .save v(vin) v(n1) v(n2) v(n3) v(n5) v(out) v(clk1) v(clk2)
 .save v(pw1) v(pw2) v(pw3) v(nwp1) v(nwp2) v(nwp3) v(x1.g) v(x2.g) v(x3.g)
 .save @m.x1.xms.msky130_fd_pr__nfet_01v8_lvt[id] @m.x2.xms.msky130_fd_pr__nfet_01v8_lvt[id] @m.x3.xms.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -66,7 +66,7 @@ let dt = 3n
 let tr = 6.25n
 let tend = 6u
 let t1 = tend - 2*per
-let v0 = 0.6
+let v0 = vecmax(v(vin))
 echo "vin_v = $&v0"
 
 * node levels over the last two cycles
