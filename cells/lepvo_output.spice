@@ -43,11 +43,6 @@ XMDA dnw out n2 dnw sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 
 XMDB dnw n2 out dnw sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output capacitor
-* 30 pF in six 5 pF plates
-XCOUT1 out vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XCOUT2 out vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XCOUT3 out vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XCOUT4 out vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XCOUT5 out vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XCOUT6 out vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+* 30 pF in 20 units of 27.4 um, 15,015 um2 against 15,000 for six 50 um plates
+XCOUT out vss sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 m=20
 .ends lepvo_output

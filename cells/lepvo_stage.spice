@@ -30,5 +30,5 @@ XMWc pw g node pw sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=
 XMWd pw u prev pw sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: holds the p-well on prev from the kill until node next conducts, so it follows prev down without a threshold of lag (steady forward bias 0.33 V without it and 0.21 V with it, fast_hot, stress bench)
 
 * pumping capacitor
-XC node clk sky130_fd_pr__cap_mim_m3_1 W=122.4 L=122.4 $ 30 pF
+XC node clk sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 m=20 $ 30 pF: 20 units of 27.4 um, 15,015 um2 against 14,982 for one 122.4 um plate
 .ends

@@ -132,7 +132,34 @@ PMOS start-up diode of 50 um in each stage    0.076       a PMOS in the deep n-w
 
 The PMOS diode is twenty times stronger than the NMOS at 0.4 V, but a stage still drops about
 0.4 V at the current it must carry. Starting under load at slow_cold needs a start-up aid that
-does not rely on the stage's own nodes, which is not built.
+does not rely on the stage's own nodes.
+
+Later attempts, same bench and corner:
+
+===========================================  ==========  =============================
+attempt                                       vout (V)    cost or finding
+===========================================  ==========  =============================
+dead time of the clock generator changed      0.03-0.046  none; the nodes still rise
+                                                          together
+ideal sources: final driver gates at 2 Vin,   1.97        5.4 us start-up; the always-on
+ideal 2 Vin kick on each MS gate                          kick costs 5 to 7 uA at tt
+ideal sources: driver gates at 2 Vin alone    1.08        the MS gates stay at next's
+                                                          high level
+DC rail doubler for the gate drive            not run     the rail itself fell to 0.55
+                                                          to 0.85 V under 1 to 2 uA: its
+                                                          reset NMOS has Vin of drive
+local kick at each MS gate from a pumped      0.95        tt efficiency 37 to 39 %
+node, drivers twice as wide                               
+final clock devices with bootstrapped gates   1.86        21.7 us start-up (pump bench,
+from each phase's pre-driver (built)                      slow_cold); tt 47.1 %
+===========================================  ==========  =============================
+
+The cause was in the clocks, not in the stages: with clk1 sagging to 0.4 V under the transfer,
+no stage could gain, and with stiff, well-timed clocks the existing stages start at slow_cold
+without any kick (the core bench, the core alone on the pre-drivers' typical edges, starts in
+9.8 us at slow_cold, 0.55 V and gives 1.96 V). The fix is the bootstrapped final clock stages in
+Changes to the plan since its review (section Final clock stages with bootstrapped gates, split by
+phase).
 
 Measurement failed on a pump that did not start
 -----------------------------------------------
@@ -140,3 +167,12 @@ At slow_cold and 0.5 V MS3 moved no charge, and the measurement stopped with an 
 that run's figures were reported. Where the output has not reached the start-up floor, a switch
 with no forward charge is now noted and its figures left out; in a running pump it is still an
 error.
+
+Stage bench against the pump bench
+----------------------------------
+The stage block bench returned 0.55 pC a cycle through MS2 at tt, where the pump bench gave
+35 fC. Its ideal clocks had 6.25 ns linear edges with the kill clocks 3 ns ahead, so each kill
+was only half done when prev's clock began to fall, and MS2 still conducted. The real final
+stages switch in about 1 ns on a falling edge and 5 ns on a rising one (clock bench, tt). With
+2 ns edges the stage bench returns 1.9 fC through MS2 and 0.002 pC through MS1, as the pump bench
+does (1.9 fC and 43 fC; stage bench and pump bench, tt, 0.6 V, signoff sim).

@@ -565,7 +565,7 @@ if __name__ == "__main__":
     top = core()
     b = top.dbbox()
     print(f"lepvo_core: {b.width():.2f} x {b.height():.2f} um = {b.area():.0f} um2")
-    gds = out if out.endswith(".gds") else os.path.splitext(out)[0] + ".gds"
+    gds = out if out.endswith(".gds") else os.path.join("build", "lay", "lepvo_core.gds")
     os.makedirs(os.path.dirname(os.path.abspath(gds)), exist_ok=True)
     ly.write(gds)
     if out.endswith(".png"):

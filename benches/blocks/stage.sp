@@ -1,10 +1,10 @@
 * Lepvo pump stage bench
 * Run at any corner with signoff sim (signoff/lepvo.toml, bench stage), which supplies the models,
 * the temperature and vdd. The ideal clocks keep the drivers' edges and dead time at typical
-* (edge 6.25 ns, dead 3 ns) at every corner; the drivers' own timing is the clock bench's, and
+* (edge 2 ns, dead 3 ns) at every corner; the drivers' own timing is the clock bench's, and
 * the whole pump's the pump bench's.
 .param vdd=0.6
-.param vin={vdd} edge=6.25n dead=3n
+.param vin={vdd} edge=2n dead=3n
 .include ../../cells/lepvo_stage.spice
 
 * clocks: 5 MHz, linear edges (10-90% in 0.8 edge), both low for dead at each change
@@ -63,7 +63,7 @@ set num_threads=1
 tran 0.1n 6u 0 0.5n
 let per = 200n
 let dt = 3n
-let tr = 6.25n
+let tr = 2n
 let tend = 6u
 let t1 = tend - 2*per
 let v0 = vecmax(v(vin))
