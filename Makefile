@@ -6,7 +6,7 @@ VIN ?= 0.55
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: typ corners block test check cases pydeps layout pex model yield compare datasheet
+.PHONY: typ corners block test check cases pydeps layout layout-png pex model yield compare datasheet
 
 # install the Python packages that the measurement and its tests import, where missing
 pydeps:
@@ -38,11 +38,25 @@ cases:
 	$(PYTHON) tests/cases/make_cases.py
 
 # the tests, then sign-off of every configuration; signoff exits 0 only for PASS or OPEN
-check: test
+check: test layout
 	@mkdir -p build; set -e -o pipefail; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
 	done
 
-layout pex model yield compare datasheet:
+# draw the core: build/gds/lepvo_core.gds from layout/lepvo_core.py (KLayout's Python module)
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+layout:
+	@mkdir -p build/gds
+	$(KLAYOUT_PY) layout/lepvo_core.py build/gds/lepvo_core.gds
+
+# the layout's PNG in doc/
+layout-png: layout
+	$(KLAYOUT_PY) layout/lepvo_core.py doc/layout.png lepvo_core
+
+# DRC, LVS and extraction of the core, and the extracted core's own bench at every corner
+pex: layout pydeps
+	$(SIGNOFF) run signoff/lepvo_core.toml
+
+model yield compare datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

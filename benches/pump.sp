@@ -18,10 +18,8 @@ bsink out 0 i = 5u*tanh(v(out)/0.1)
 
 .control
 set num_threads=1
-save v(out) v(vin) i(vin) v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3) v(xdut.xcore.xo.n4)
-+ v(xdut.xcore.xs1.g) v(xdut.xcore.xs2.g) v(xdut.xcore.xs3.g)
-+ @m.xdut.xcore.xs1.xms.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xs2.xms.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xcore.xs3.xms.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xo.xmo.msky130_fd_pr__pfet_01v8_lvt[id]
+* n4 is xo.n4 in the schematic and xo_n4 in the extracted core; the measurement takes the one present
+save v(out) v(vin) i(vin) v(xdut.xcore.n3) v(xdut.xcore.xo.n4) v(xdut.xcore.xo_n4)
 * Every node starts at 0 V.
 tran 0.5n 30u 0 2n uic
 write pump.raw

@@ -23,8 +23,8 @@ XMD4 n3 n3 n4 pwo sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1
 * Keep MB4 one device: a stacked pair's middle node is pumped below n2 by channel charge.
 * 0.42/20 um, longest single device: about 1 uA while n3 is high, tt
 XMB4 n4 n3 n2 pwo sky130_fd_pr__nfet_01v8_lvt L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 2 pF: about ten times MO's gate
-XC4 n4 clk4 sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
+* 2 pF: about ten times MO's gate; two units of 22.35 um, 999.0 um2 against 998.6 for one 31.6 um plate
+XC4 n4 clk4 sky130_fd_pr__cap_mim_m3_1 W=22.35 L=22.35 m=2
 
 * MP3 source pair
 * 10 um: refreshes n5 after MS3's gate charge within clk1's high time, slow_cold

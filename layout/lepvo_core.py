@@ -26,7 +26,7 @@ SIZES = {
     "AN": ("n", 10, 0.5, 2), "BN": ("n", 10, 0.5, 2), "AP": ("p", 12, 0.35, 2), "BP": ("p", 12, 0.35, 2),
 }
 # MIM capacitors: unit side (um), columns, rows
-CAPS = {"C": (27.4, 5, 4), "CU": (25, 1, 1), "C4": (31.6, 1, 1), "C5": (22.4, 1, 1), "C6": (22.4, 1, 1),
+CAPS = {"C": (27.4, 5, 4), "CU": (25, 1, 1), "C4": (22.35, 2, 1), "C5": (22.4, 1, 1), "C6": (22.4, 1, 1),
         "COUT": (27.4, 5, 4)}
 
 # Wiring of each block: device, drain, gate, source
@@ -55,13 +55,15 @@ RW = 0.4        # met3 riser and column width
 PITCH = 1.0     # local met4 tracks: 0.6 wide
 TW = 0.6
 Y0 = 6.5        # diffusion bottom of each block's device row
-Y_CAP = 30.0    # capm bottom of the capacitor row
+# capm bottom of the capacitor row: above the tallest finger and nine upper tracks, with room for the top straps
+Y_CAP = max(30.0, Y0 + max(SIZES[d[0]][1] / SIZES[d[0]][3] for d in STAGE_N + STAGE_P + OUT_NWO + OUT_PWO
+                           + OUT_PWOUT + OUT_DNW) + 1.0 + 8 * PITCH + 4.5)
 SW = 2.5        # clock strap to a pumping capacitor's bottom plate
 BAND = ["n5", "n3", "n2", "n1", "vin", "out", "clk1", "clk2", "clk3", "clk5", "clk4"]
-BAND_PITCH, BAND_W = 1.6, 1.0
+BAND_PITCH, BAND_W = 1.2, 0.8
 BAND_H = 1.0 + (len(BAND) - 1) * BAND_PITCH + 1.0
-INPUTS = ["pu1", "pd1", "pu2", "pd2", "ka1", "ka2", "early2", "vss"]
-STAGE_PITCH = 143.7    # capacitor array (142.2 of met3) and 1.5 to the next
+INPUTS = ["pu1", "vss", "pd1", "pu2", "pd2", "ka1", "ka2", "early2"]   # vss between the long pu1 and pd1
+STAGE_PITCH = CAPS["C"][1] * (CAPS["C"][0] + 1.2) - 1.2 + 0.4 + 1.5   # the pumping capacitor's met3, 1.5 to the next
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -115,8 +117,9 @@ def via(cell, x, y, lo=1):
 
 
 def vline(cell, x, y0, y1, w=RW):
-    """A met3 column."""
-    return rect(cell, "m3", x - w / 2, min(y0, y1) - 0.2, x + w / 2, max(y0, y1) + 0.2)
+    """A met3 column, at least 0.8 um long for met3's minimum area."""
+    lo, hi = min(y0, y1) - 0.2, max(y0, y1) + 0.2
+    return rect(cell, "m3", x - w / 2, min(lo, hi - 0.8), x + w / 2, hi)
 
 
 class Tracks:
@@ -129,6 +132,7 @@ class Tracks:
 
     def via(self, cell, net, x, w=RW):
         y = self.y[net]
+        rect(cell, "m3", x - w / 2, y - self.w / 2, x + w / 2, y + self.w / 2)
         cuts(cell, "via3", db.DBox(x - w / 2, y - self.w / 2, x + w / 2, y + self.w / 2), 0.2, 0.2, 0.1, 0.1)
         self.xs[net] += [x - w / 2, x + w / 2]
 
@@ -147,7 +151,7 @@ class Tracks:
         return out
 
 
-# Devices and wells (from the tested draft) ---------------------------------------------
+# Devices and wells ------------------------------------------------------------------------
 @functools.lru_cache(None)
 def mos(kind, w, l, nf):
     """One lvt MOS of nf fingers, gate bar below the diffusion (y < 0).
@@ -309,7 +313,12 @@ def stage():
     (y < 0). Returns the cell and the x of each column that the band takes.
     """
     c = ly.create_cell("lepvo_stage")
-    up = Tracks(Y0 + 6.0, ["pw", "nwp", "u", "g", "next", "prev", "node"], PITCH)
+    # NMOS in the isolated p-well, PMOS in their own n-well 4.5 um beyond the deep n-well
+    nd, nbox = row(c, 35.0, STAGE_N)
+    pw, nt, nw = iso_pwell(c, nbox)
+    pd, pbox = row(c, nw.right + 4.1 + 1.4, STAGE_P)
+    pt, _ = nwell_block(c, pbox)
+    up = Tracks((nbox + pbox).top + 0.8, ["pw", "nwp", "u", "g", "next", "prev", "node"], PITCH)
     lo = Tracks(Y0 - 1.3, ["prev", "g", "u", "node", "next"], -PITCH)
     # Pumping capacitor over the strip, fed by the clock strap at its left edge
     ctop, cbot = mim(c, "C", 0.2, Y_CAP)
@@ -320,11 +329,7 @@ def stage():
         tr.xs["u"].append(utop.center().x)
     kx = utop.center().x
     vline(c, kx, -BAND_H, ubot.bottom + 0.5, w=1.0)
-    # NMOS in the isolated p-well, PMOS in their own n-well 4.5 um beyond the deep n-well
-    nd, nbox = row(c, 35.0, STAGE_N)
-    pw, nt, nw = iso_pwell(c, nbox)
-    pd, pbox = row(c, nw.right + 4.1 + 1.4, STAGE_P)
-    pt, _ = nwell_block(c, pbox)
+    assert nbox.left > ubot.right + 5.0 and max(up.y.values()) < Y_CAP - 4.0, "the strip outgrew its room"
     wire(c, nd, up, lo)
     wire(c, pd, up, lo)
     # Body ties: p-well ring to pw, n-well ring to nwp, deep n-well ring down to the band
@@ -341,6 +346,7 @@ def stage():
         cols[n] = x
         x += 1.0
     top_strap(c, cols["node"], ctop)
+    assert x < STAGE_PITCH - 1.0, "the strip is wider than its capacitor"
     up.draw(c)
     lo.draw(c)
     return c, {"clk": 0.2 + SW / 2, "kclk": kx, "dnw": xd, "prev": cols["prev"], "node": cols["node"],
@@ -349,17 +355,15 @@ def stage():
 
 @functools.lru_cache(None)
 def output():
-    """The output stage: COUT over MO's n-well and the deep n-well dnwo, C4, C5 and C6 beside COUT.
+    """The output stage: COUT over MO's n-well and the deep n-well dnwo, C4, C5 and C6 below the band.
 
     dnwo holds two p-wells, pwo (MWC, MWD, MD4, MB4) and one on out (MN5, MN6),
     and an n-well pocket for MDA and MDB, whose body is dnwo itself.
     Returns the cell and the band's columns, as net: x.
     """
     c = ly.create_cell("lepvo_output")
-    up = Tracks(Y0 + 11.0, ["nwo", "pwo", "dnw", "n6", "n5", "n4", "n2", "n3", "out"], PITCH)
-    lo = Tracks(Y0 - 1.3, ["n4", "out", "n3", "n2", "n6", "n5"], -PITCH)
     ctop, cbot = mim(c, "COUT", 0.2, Y_CAP)
-    rect(c, "m3", 0.2, -BAND_H - 30.0, 0.2 + SW, cbot.bottom + 1.0)   # vss, down past the drivers
+    rect(c, "m3", 0.2, -BAND_H, 0.2 + SW, cbot.bottom + 1.0)   # vss, on to the vss track below the drivers
     # MO, MWA, MWB in the n-well nwo
     od, obox = row(c, 5.0, OUT_NWO)
     ot, onw = nwell_block(c, obox)
@@ -374,6 +378,9 @@ def output():
     dd, dbox = row(c, bnw.right + 0.5, OUT_DNW)
     pk = rect(c, "nwell", bnw.right - 1.0, bnw.bottom, dbox.right + 1.0, bnw.top)
     rect(c, "dnwell", pk.left, pk.bottom + 0.4, pk.right - 0.4, pk.top - 0.4)
+    up = Tracks((obox + ybox + dbox).top + 0.8, ["nwo", "pwo", "dnw", "n6", "n5", "n4", "n2", "n3", "out"], PITCH)
+    lo = Tracks(Y0 - 1.3, ["n4", "out", "n3", "n2", "n6", "n5"], -PITCH)
+    assert max(up.y.values()) < Y_CAP - 4.0, "the strip outgrew its room"
     for devs in (od, ad, bd, dd):
         wire(c, devs, up, lo)
     # Body ties
@@ -381,26 +388,27 @@ def output():
     up.riser(c, "pwo", apw.left + 0.25, apw.top - 0.25, lo=1)
     up.riser(c, "out", bpw.left + 0.25, bpw.top - 0.25, lo=1)
     up.riser(c, "dnw", ant.left + 0.25, ant.top - 0.25, lo=1)
-    # Columns: n2 and n3 to the band; out also to COUT
+    # Columns: n2, n3 and n5 to the band, out up to COUT; n4, n5 and n6 down to C4, C5 and C6
+    level = {"n4": -BAND_H - 1.2, "n5": -BAND_H - 2.2, "n6": -BAND_H - 3.2}
     x = pk.right + 1.5
     cols = {}
-    for n in ("n2", "n3", "out"):
-        column(c, x, [n], (up, lo), -BAND_H, up.y[n] if n != "out" else Y_CAP - 3.0)
+    for n in ("n2", "n3", "out", "n4", "n5", "n6"):
+        column(c, x, [n], (up, lo), level.get(n, -BAND_H), up.y[n] if n != "out" else Y_CAP - 3.0)
         cols[n] = x
         x += 1.0
     top_strap(c, cols["out"], ctop)
-    # C4, C5, C6 beside COUT: bottom plates down to the band, top plates to their tracks
-    x = cbot.right + 1.7
+    # C4, C5, C6 in a row below the band: bottom plates up to the band, top plates on met4 to their
+    # columns, each at its own level, the farthest highest so that no strap crosses another
+    x = 4.5
     for name, topnet, botnet in (("C4", "n4", "clk4"), ("C5", "n5", "clk2"), ("C6", "n6", "clk1")):
-        t, b = mim(c, name, x, Y_CAP)
-        xb, xt = b.left + 0.6, b.left + 3.0
-        rect(c, "m3", b.left, -BAND_H, b.left + 1.2, b.bottom + 1.0)
-        cols[botnet] = xb
-        column(c, xt, [topnet], (up, lo), -BAND_H if topnet == "n5" else lo.y[topnet], Y_CAP - 3.0)
-        top_strap(c, xt, t)
-        if topnet == "n5":
-            cols["n5"] = xt
-        x = b.right + 1.7
+        t, b = mim(c, name, x, -BAND_H - 5.0 - CAPS[name][0])
+        rect(c, "m3", b.left, b.top - 1.0, b.left + 1.2, -1.0)
+        cols[botnet] = b.left + 0.6
+        xs, y, xc = t.right - 1.0, level[topnet], cols.pop(topnet) if topnet != "n5" else cols[topnet]
+        rect(c, "m4", xs - 0.3, t.top - 1.0, xs + 0.3, y + 0.3)
+        rect(c, "m4", min(xs, xc) - 0.3, y - 0.3, max(xs, xc) + 0.3, y + 0.3)
+        cuts(c, "via3", db.DBox(xc - RW / 2, y - 0.2, xc + RW / 2, y + 0.2), 0.2, 0.2, 0.1, 0.1)
+        x = b.right + 1.5
     up.draw(c)
     lo.draw(c)
     return c, cols
@@ -505,11 +513,14 @@ def core():
     for net, x in op.items():
         band.via(top, net, xo + x)
     # Final clock stages in a row below the band, their inputs on tracks below them
-    ydrv = -BAND_H - 10.5
-    inp = Tracks(ydrv - 7.5, INPUTS, -BAND_PITCH, w=BAND_W)
     clk, cp = driver("lepvo_clkdrv", "FN", "FP", True)
     kill, kp = driver("lepvo_killdrv", "KN", "KP", False)
     nd, np_ = nand()
+    ydrv = -BAND_H - 1.0 - max(d.dbbox().top for d in (clk, kill, nd))
+    inp = Tracks(ydrv + min(d.dbbox().bottom for d in (clk, kill, nd)) - 1.0, INPUTS, -BAND_PITCH, w=BAND_W)
+    rect(top, "m3", xo + 0.2, inp.y["vss"] - 0.5, xo + 0.2 + SW, -BAND_H)
+    # clk1's final stage is drawn as two halves, under stages 1 and 3, and clk2's under stage 2,
+    # so that each pumping capacitor has a driver of its own right below its strap
     placed = []
     for k, (pu, pd) in enumerate((("pu1", "pd1"), ("pu2", "pd2"), ("pu1", "pd1"))):
         x = k * STAGE_PITCH + sp["clk"] - cp["o"].center().x
@@ -520,6 +531,7 @@ def core():
         cuts(top, "via2", db.DBox(xs - SW / 2, o.bottom, xs + SW / 2, o.top), 0.2, 0.2, 0.1, 0.1)
         rect(top, "m3", xs - SW / 2, o.bottom, xs + SW / 2, -BAND_H)
         placed.append((t, cp, {"gp": pu, "gn": pd}))
+    # The kill stages and the NAND sit 45 um into a stage's width, clear of its band columns
     for k, (a, out) in enumerate((("ka1", "clk3"), ("ka2", "clk5"))):
         t = place(top, kill, k * STAGE_PITCH + 45.0, ydrv)
         placed.append((t, kp, {"g": a, "o": out}))
@@ -539,6 +551,12 @@ def core():
         band.riser(top, "vin", vin.left + 0.3, vin.center().y, lo=1)
         inp.riser(top, "vss", vss.right - 0.3, vss.center().y, lo=1)
     inp.via(top, "vss", xo + 0.2 + SW / 2, w=SW)
+    # Substrate tie: a p-tap ring round the core on vss, joined to the vss track below each driver
+    sub = ring(top, "p", top.dbbox().enlarged(1.5, 1.5), w=1.0)
+    for t, ports, _ in placed:
+        x = (t * ports["vss"]).right - 0.3
+        via(top, x, sub.bottom + 0.5)
+        vline(top, x, sub.bottom + 0.5, inp.y["vss"])
     # Ports on met4
     tracks = band.draw(top)
     tracks.update(inp.draw(top))
@@ -557,7 +575,8 @@ def png(gds, cell, path):
     v.active_cellview().cell_name = cell
     v.max_hier()
     v.zoom_fit()
-    v.save_image_with_options(path, 800, 600, 0, 1, 0, db.DBox(), False)
+    b = ly.cell(cell).dbbox() if ly.cell(cell) else db.DBox(0, 0, 4, 3)
+    v.save_image_with_options(path, 1200, min(900, round(1200 * b.height() / b.width()) + 40), 0, 1, 0, db.DBox(), False)
 
 
 if __name__ == "__main__":
@@ -565,7 +584,7 @@ if __name__ == "__main__":
     top = core()
     b = top.dbbox()
     print(f"lepvo_core: {b.width():.2f} x {b.height():.2f} um = {b.area():.0f} um2")
-    gds = out if out.endswith(".gds") else os.path.join("build", "lay", "lepvo_core.gds")
+    gds = out if out.endswith(".gds") else os.path.join("build", "gds", "lepvo_core.gds")
     os.makedirs(os.path.dirname(os.path.abspath(gds)), exist_ok=True)
     ly.write(gds)
     if out.endswith(".png"):

@@ -225,17 +225,24 @@ def pump_main(folder):
     waves = rawfile.read(Path(folder) / "pump.raw")
     time = _vector(waves, "time")
     figures = pump_figures(time, _vector(waves, "v(out)"), _vector(waves, "v(vin)"), _vector(waves, "i(vin)", "vin#branch"))
-    started = figures.pop("started")
-    if not started:
+    if not figures.pop("started"):
         print(f"startup: the output settles at {figures['vout_v']:.3f} V, below {START_FLOOR_VIN} times the supply, "
               "so start-up is not reached; startup_us is the run's length")
     _print(figures)
+    v4 = gate_window(time, _vector(waves, "v(xdut.xcore.n3)"), _vector(waves, "v(xdut.xcore.xo.n4)", "v(xdut.xcore.xo_n4)"))
+    _print({"v4_v": v4["v"], "v4_drift_mv_per_us": v4["drift_mv_per_us"]})
+
+
+def switches_main(folder):
+    """The transfer switches' figures, from the pump run with device currents (switches bench)."""
+    waves = rawfile.read(Path(folder) / "switches.raw")
+    time = _vector(waves, "time")
+    started = pump_figures(time, _vector(waves, "v(out)"), _vector(waves, "v(vin)"),
+                           _vector(waves, "i(vin)", "vin#branch"))["started"]
     found, notes = pump_switches(time, waves, started)
     for note in notes:
         print(note)
     _print(found)
-    v4 = gate_window(time, _vector(waves, "v(xdut.xcore.n3)"), _vector(waves, "v(xdut.xcore.xo.n4)"))
-    _print({"v4_v": v4["v"], "v4_drift_mv_per_us": v4["drift_mv_per_us"]})
 
 
 def stress_main(folder):
@@ -261,12 +268,12 @@ def step_main(folder):
     _print(step_figures(_vector(waves, "time"), _vector(waves, "v(out)")))
 
 
-MODES = {"pump": pump_main, "stress": stress_main, "step": step_main, "core": core_main}
+MODES = {"pump": pump_main, "switches": switches_main, "stress": stress_main, "step": step_main, "core": core_main}
 
 
 def main(argv):
     if len(argv) != 3 or argv[1] not in MODES:
-        print("usage: python3 -m lepvo.measure pump|stress|step|core RUN_FOLDER", file=sys.stderr)
+        print("usage: python3 -m lepvo.measure pump|switches|stress|step|core RUN_FOLDER", file=sys.stderr)
         return 2
     try:
         MODES[argv[1]](argv[2])

@@ -273,3 +273,13 @@ def test_core_command_reads_the_core_run(tmp_path, capsys):
 def test_core_command_fails_without_a_run(tmp_path, capsys):
     assert measure.main(["measure", "core", str(tmp_path)]) == 1
     assert "no such" in capsys.readouterr().err
+
+
+def test_switches_command_fails_without_device_currents(tmp_path, capsys):
+    (tmp_path / "switches.raw").write_bytes((CASES / "pump_ideal.txt").read_bytes())
+    assert measure.main(["measure", "switches", str(tmp_path)]) == 1
+    assert "no vector" in capsys.readouterr().err
+
+
+def test_switches_command_fails_without_a_run(tmp_path, capsys):
+    assert measure.main(["measure", "switches", str(tmp_path)]) == 1
