@@ -5,6 +5,8 @@ CONFIG := signoff/lepvo.toml
 VIN ?= 0.55
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# the Python that draws the layout: it needs KLayout's module (pydeps installs it where missing)
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: typ corners block test check cases pydeps layout layout-png pex model yield compare datasheet
 
@@ -12,13 +14,14 @@ SIGNOFF ?= signoff
 pydeps:
 	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
+	@$(KLAYOUT_PY) -c "import klayout.db" 2>/dev/null || $(KLAYOUT_PY) -m pip install -q --disable-pip-version-check klayout
 
-# run the pump once at typical and print its figures
-typ: pydeps
+# run the pump once at typical, with the extracted core, and print its figures
+typ: pydeps layout
 	$(SIGNOFF) sim $(CONFIG) pump --corner tt --at vdd=0.6 --samples 0
 
 # run the pump at every corner, then the mismatch seeds at slow and cold
-corners: pydeps
+corners: pydeps layout
 	$(SIGNOFF) sim $(CONFIG) pump --corner tt,slow_cold,fast_hot --at vdd=$(VIN) --samples 0 --out build/corners/nominal
 	$(SIGNOFF) sim $(CONFIG) pump --corner slow_cold --at vdd=$(VIN) --samples 10 --out build/corners/seeds
 
@@ -45,8 +48,7 @@ check: test layout
 	done
 
 # draw the core: build/gds/lepvo_core.gds from layout/lepvo_core.py (KLayout's Python module)
-KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
-layout:
+layout: pydeps
 	@mkdir -p build/gds
 	$(KLAYOUT_PY) layout/lepvo_core.py build/gds/lepvo_core.gds
 

@@ -176,3 +176,25 @@ was only half done when prev's clock began to fall, and MS2 still conducted. The
 stages switch in about 1 ns on a falling edge and 5 ns on a rising one (clock bench, tt). With
 2 ns edges the stage bench returns 1.9 fC through MS2 and 0.002 pC through MS1, as the pump bench
 does (1.9 fC and 43 fC; stage bench and pump bench, tt, 0.6 V, signoff sim).
+
+Slips in the first drawing of the core
+--------------------------------------
+The first drawings of layout/lepvo_core.py failed signoff's DRC or LVS on the core
+(``signoff run signoff/lepvo_core.toml``) in five ways, each mended in the script: via3 cuts
+placed where a capacitor strap had no metal3 under them; short metal3 stubs under the minimum
+metal3 area; MIM units closer than the capm.11 spacing; the straps of C6 drawn to the wrong
+corners, which joined its plates to the other clock; and the C4 to C6 columns stopping short of
+their bus tracks, which left those capacitors open. The present script is DRC clean and LVS
+matched (same command, SIGNOFF PASS).
+
+The extracted core did not start at slow_cold
+---------------------------------------------
+With the drawn core in the pump, the pump at slow_cold and 0.55 V stayed at 0.060 V, where the
+core's schematic gave 1.937 V with a 17.9 us start-up (pump bench, signoff sim, extracted and
+schematic core). At 0.6 V the extracted pump still gave 2.22 V in 9.8 us. The difference was
+pd1, the bootstrapped gate of clk1's final NMOS: it reached 0.80 V against 1.05 V on the
+schematic. The drawn core adds 48 fF of wiring to pd1, whose net runs to both halves of clk1's
+final stage, and in lepvo_drv2 the boost node x rested at 0.36 V instead of vin before each
+boost, because its reset NMOS MRX, with only 0.3 to 0.5 V of gate drive at slow_cold, could not
+return the charge that pd takes from x each cycle (debug run of the pump deck with the
+pre-driver's nodes saved, slow_cold, 0.55 V).
