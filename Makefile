@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 # the Python that draws the layout: it needs KLayout's module (pydeps installs it where missing)
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: typ corners block test check cases pydeps layout layout-png pex model yield compare datasheet
+.PHONY: typ corners block crossings test check cases pydeps layout layout-png pex model yield compare datasheet
 
 # install the Python packages that the measurement and its tests import, where missing
 pydeps:
@@ -31,6 +31,31 @@ BENCH ?= stage
 CORNER ?= tt
 block: pydeps
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --at vdd=$(VIN) --samples 0 --schematic --out build/blocks
+
+# run each block bench (clock, stage, output) on the schematic at each crossing of the specification's
+# ranges (signoff/crossings/lepvo_crossings.toml), two runs at a time, into build/crossings/; outside CI.
+# The stage bench runs twice: on its typical clock timing, and (stage_drv) on the edge, dead time,
+# kill advance and kill release that the clock bench printed at that crossing.
+CROSSINGS_CONFIG := signoff/crossings/lepvo_crossings.toml
+CROSSING_RUNS := slow_cold:0.55 fast_hot:0.75 fast_hot:0.55 ss_low_rc:0.55 ff_high_rc:0.75 sf_cold:0.55 fs_cold:0.55
+CROSSING_SIM = $(SIGNOFF) sim $(CROSSINGS_CONFIG) $$0 --corner $$1 --at vdd=$$2 --samples 0 --schematic -j 1
+crossings: pydeps
+	@mkdir -p build/crossings
+	@for bench in clock stage output; do for run in $(CROSSING_RUNS); do \
+		echo "$$bench $${run%%:*} $${run##*:}"; done; done | \
+	xargs -P 2 -L 1 sh -c '$(CROSSING_SIM) --out build/crossings/$$0_$$1_$$2 > build/crossings/$$0_$$1_$$2.log 2>&1; \
+		echo "$$0 $$1 vdd=$$2: exit $$?"'
+	@for run in $(CROSSING_RUNS); do echo "stage $${run%%:*} $${run##*:}"; done | \
+	xargs -P 2 -L 1 sh -c 'timing=$$(awk '"'"'$$2 == "=" { v[$$1] = $$3 } END { \
+		e = (v["clk1_rise_ns"] + v["clk1_fall_ns"] + v["clk2_rise_ns"] + v["clk2_fall_ns"]) / 4 / 0.8; \
+		d = v["nonoverlap10_12_ns"]; if (v["nonoverlap10_21_ns"] < d) d = v["nonoverlap10_21_ns"]; \
+		d = d - 0.2 * e; if (d < 0) d = 0; \
+		a = v["kill3_advance_ns"]; if (v["kill5_advance_ns"] < a) a = v["kill5_advance_ns"]; \
+		printf "--at edge=%.3gn --at dead=%.3gn --at advance=%.3gn --at release3=%.3gn --at release5=%.3gn", \
+			e, d, a, v["kill3_release_lead_ns"], v["kill5_release_lead_ns"] }'"'"' \
+		build/crossings/clock_$$1_$$2/spec/clock/*/run.log); \
+		$(CROSSING_SIM) $$timing --out build/crossings/stage_drv_$$1_$$2 > build/crossings/stage_drv_$$1_$$2.log 2>&1; \
+		echo "stage $$1 vdd=$$2 $$timing: exit $$?"'
 
 # test the measurement code
 test: pydeps

@@ -2,29 +2,36 @@
 * Run at any corner with signoff sim (signoff/lepvo.toml, bench stage), which supplies the models,
 * the temperature and vdd. The ideal clocks keep the drivers' edges and dead time at typical
 * (edge 2 ns, dead 3 ns) at every corner; the drivers' own timing is the clock bench's, and
-* the whole pump's the pump bench's.
+* the whole pump's the pump bench's. make crossings runs it also at the drivers' own timing at each
+* crossing, setting edge, dead, advance and release from the clock bench there (signoff sim --at edge=...).
 .param vdd=0.6
 .param vin={vdd} edge=2n dead=3n
 .include ../../cells/lepvo_stage.spice
 
 * clocks: 5 MHz, linear edges (10-90% in 0.8 edge), both low for dead at each change
 .param period=200n width={period/2-2*edge-dead}
+* the edge and dead time for the measures' windows
+.csparam tr={edge} dt={dead}
 Vvin vin 0 {vin}
 V1 c1s 0 PULSE(0 {vin} 0 {edge} {edge} {width} {period})
 V2 c2s 0 PULSE(0 {vin} {period/2} {edge} {edge} {width} {period})
 R1 c1s clk1 10
 R2 c2s clk2 10
-* kill clocks: each the complement of a clock, moving by advance before it, as the drivers'
+* kill clocks clk3 (MS1, MS3) and clk5 (MS2), as in lepvo_core: each the complement of a clock,
+* moving by advance before it, as the drivers'
 * early taps give (one driver stage: about 3 ns at tt)
-.param advance=3n
-V3 c3s 0 PULSE({vin} 0 {period/2-advance} {edge} {edge} {width} {period})
-V4 c4s 0 PULSE({vin} 0 {period-advance} {edge} {edge} {width} {period})
+* A kill clock's fall releases MP, which then charges MS's gate from next: release3 and release5 are
+* how long clk3 falls before clk2 rises and clk5 before clk1 rises. The drivers take that edge from
+* the phase, so it can precede the other clock's fall (clock bench).
+.param advance=3n release3={advance} release5={advance}
+V3 c3s 0 PULSE({vin} 0 {period/2-release3} {edge} {edge} {width+release3-advance} {period})
+V5 c5s 0 PULSE({vin} 0 {period-release5} {edge} {edge} {width+release5-advance} {period})
 R3 c3s clk3 10
-R4 c4s clk4 10
+R5 c5s clk5 10
 
 * three stages
 X1 vin n1 n2 clk1 clk3 pw1 nwp1 0 lepvo_stage
-X2 n1 n2 n3 clk2 clk4 pw2 nwp2 0 lepvo_stage
+X2 n1 n2 n3 clk2 clk5 pw2 nwp2 0 lepvo_stage
 X3 n2 n3 n5 clk1 clk3 pw3 nwp3 0 lepvo_stage
 
 * p-well to deep n-well junctions, 300 um2 estimates: a plain diode with the kit's
@@ -54,7 +61,7 @@ Rn5 n5s n5 1k
 Cn5 n5 0 1p
 
 .ic v(n1)={vin} v(n2)={2*vin} v(n3)={3*vin} v(out)={3.4*vin}
-.save v(vin) v(n1) v(n2) v(n3) v(n5) v(out) v(clk1) v(clk2)
+.save v(vin) v(n1) v(n2) v(n3) v(n5) v(out)
 .save v(pw1) v(pw2) v(pw3) v(nwp1) v(nwp2) v(nwp3) v(x1.g) v(x2.g) v(x3.g)
 .save @m.x1.xms.msky130_fd_pr__nfet_01v8_lvt[id] @m.x2.xms.msky130_fd_pr__nfet_01v8_lvt[id] @m.x3.xms.msky130_fd_pr__nfet_01v8_lvt[id]
 
@@ -62,8 +69,6 @@ Cn5 n5 0 1p
 set num_threads=1
 tran 0.1n 6u 0 0.5n
 let per = 200n
-let dt = 3n
-let tr = 2n
 let tend = 6u
 let t1 = tend - 2*per
 let v0 = vecmax(v(vin))
