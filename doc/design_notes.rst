@@ -198,3 +198,40 @@ final stage, and in lepvo_drv2 the boost node x rested at 0.36 V instead of vin 
 boost, because its reset NMOS MRX, with only 0.3 to 0.5 V of gate drive at slow_cold, could not
 return the charge that pd takes from x each cycle (debug run of the pump deck with the
 pre-driver's nodes saved, slow_cold, 0.55 V).
+
+Kill clocks released before the other clock has fallen
+------------------------------------------------------
+Each kill clock is its phase through four stages, so its falling edge, which releases MP to charge
+MS's gate from next, comes with the end of the phase: 7.7 ns before the other clock has fallen at
+tt and 43 ns at slow_cold, 0.55 V (clock bench, schematic; make crossings). At slow_cold MS2's gate
+then follows next while node is still high, and the transfer switches return 1.68 pC (MS1),
+2.40 pC (MS2) and 0.70 pC (MS3) a cycle against a budget of 50 fC (switches bench, slow_cold,
+0.55 V, schematic). Attempts, all on the schematic core (pump bench at slow_cold, 0.55 V and at
+tt, 0.6 V; switches bench at slow_cold, 0.55 V; signoff sim):
+
+==============================================  =============  ==========  =========================
+attempt                                          slow_cold      tt          returned a cycle
+                                                 vout, start    efficiency  MS1 / MS2 / MS3 (fC)
+==============================================  =============  ==========  =========================
+as built                                         1.937 V,       55.4 %      1681 / 2401 / 703
+                                                 17.9 us
+kill final stage a NAND of the kill and the      1.476 V,       53.2 %      1531 / 143 / 994
+other clock (clk3 held until clk2 rises, clk5    24.5 us
+until clk1 rises), series NMOS 10 um
+the same with series NMOS 30 um                  1.683 V,       47.7 %      not run
+                                                 21.7 us
+the same with a 36 um kill PMOS and a wider      1.873 V,       53.4 %      2641 / 16 / 41
+stage 1 in lepvo_kill                            18.9 us
+the same, MU of 0.42/2 um instead of 0.42/8      not run        54.0 %      2998 / 39 / 242
+the NAND on clk5 only                            1.832 V,       54.9 %      486 / 2261 / 2616
+                                                 17.7 us
+==============================================  =============  ==========  =========================
+
+Holding the kill until the other clock rises mends MS2 and MS3, but at slow_cold MS1 then
+returns more: its turn-off device MN1 has its source on vin, so its drive is only the kick on u1
+over vin, and u1, which MU refreshes too weakly at slow_cold, sits 0.1 V under n1 before each
+kick (0.43 V against 0.55 V), so MN1 gets 0.38 V of Vgs and MS1's gate stays 0.8 V over vin
+while clk1 rises (debug run of the switches deck with the clocks, gates and u nodes saved). No
+attempt improved the slow_cold output, so the kill clocks are as built; the returned charge at
+slow_cold stays open (signoff/pending, returned-charge), and a turn-off for MN1 that does not
+rest on the kick over vin is the next step.
