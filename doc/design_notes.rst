@@ -235,3 +235,48 @@ while clk1 rises (debug run of the switches deck with the clocks, gates and u no
 attempt improved the slow_cold output, so the kill clocks are as built; the returned charge at
 slow_cold stays open (signoff/pending, returned-charge), and a turn-off for MN1 that does not
 rest on the kick over vin is the next step.
+Bootstrap node x of lepvo_drv2 rested below vin
+-----------------------------------------------
+With the extracted core (about 48 fF of wiring on pd1) pd1 rose to only 0.80 V at slow_cold,
+0.55 V. The cause was the 2 um, L 0.5 um MHn: while a was low it had to sink the reset current that
+MRX sends into x through CX, and it held a at 0.12 to 0.2 V, so x rested at 0.37 to 0.47 V and each
+boost had only part of the Vin step. MHn is now 6 um at L 0.35 um and CX 1 pF, and pd1 reaches
+0.97 V (debug bench, slow_cold, 0.55 V, extracted core), at 43.1 % efficiency at tt (43.3 % before);
+with the wider MRX of the next note it reaches 0.995 V.
+A larger set (MRX 12 um, CXB 0.3 pF, MHn 8 um, MNH 12 um) held x within 20 mV of vin and gave pd1
+1.0 to 1.05 V, but cost 1.2 to 2 points of efficiency at tt and did not start the extracted pump
+either, so it was not kept.
+
+Faster fall of a forward biased MPH
+-----------------------------------
+With the stronger MHn, a fell before MNH had pulled pd down, so x dropped below pd and MPH's drain
+junction to its n-well on x reached 0.39 V (stress bench, slow_cold, 0.75 V), with MHn and MNH both
+8 um. MHn is now 6 um, under MNH's 8 um, so pd falls first.
+
+Reset switches of the bootstraps forward biased at start-up
+-----------------------------------------------------------
+While the supply rose, the pre-driver chain swung only part of the way at slow_cold, x and xb
+followed a and i5 instead of vin, and the first full fall of a put x 0.46 V below vin: MRX and
+MRXB (p-wells on vin) reached 0.52 to 0.58 V of forward bias, MRY and MRYB (n-wells on vss) 0.44 to
+0.53 V (stress bench, slow_cold, 0.75 V). Each reset switch now has its own well at the lower (p-well)
+or higher (n-well) of its node and the rail. A select pair gated by the node and by its complement
+was enough without well capacitance (0.28 V), but with the wells' estimated capacitance it left
+0.34 to 0.43 V: at the first full edges the node and its complement fell together, so the device
+gated by the complement was off. A third device gated by the rail now pulls each well after its node
+(4 um; 8 um on lepvo_drv2's x, whose boost is the largest), and the pre-drivers' worst forward bias
+is 0.298 V (stress bench, slow_cold, 0.75 V). Off the rails, the reset switches lost the forward
+body bias that had lowered their thresholds, and the schematic pump at slow_cold, 0.55 V started in
+20.5 us instead of 17.1 us. MRX and MRY are now twice as wide, with CXB and CYB of 0.15 pF: 19.3 us
+(pump bench, schematic core) and 42.6 % at tt (pump bench, extracted core).
+
+Extracted pump does not start at slow_cold, 0.55 V
+--------------------------------------------------
+No pre-driver change started the extracted pump within 30 us at slow_cold, 0.55 V: pd1 at 1.11 V
+and pu1 at -0.46 V (bootstrap capacitors of 3.2 pF), a kill clock one or two stages earlier, or a
+kill that ends after the clock edges, or an earlier early2 all left the output below 0.6 V.
+With these pre-drivers and every extracted device, removing only the extracted wiring capacitance
+inside the core gives 1.92 V with an 18.1 us start-up (pump bench deck run by ngspice on a copy of
+the extracted netlist). With an earlier pre-driver set, the wiring on the pump nodes, the output
+node and the MS gates each delayed the start by 1.4 to 6 us, and together they kept the pump in
+its low state, every node at its clock's swing and about 2.9 uA into the load. The start-up margin
+at 0.55 V is in the stages' start path, inside the drawn core. It stays an open item.
