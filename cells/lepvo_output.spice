@@ -2,21 +2,25 @@
 .subckt lepvo_output n2 n3 n5 out clk1 clk2 clk4 nwo pwo dnw vss
 
 * output switch
-* 80 um: at slow_cold its gate has only about 0.5 V of drive while the pump starts, and 40 um left the
-* loaded pump resting at 0.07 V (pump bench, slow_cold, 0.55 V); 80 um starts it
-XMO out n4 n3 nwo sky130_fd_pr__pfet_01v8_lvt L=0.35 W=80 nf=8 ad=17.4 as=17.4 pd=123.5 ps=123.5
+* 88 um: at slow_cold its gate has only about 0.5 V of drive while the pump starts, and 40 um left the
+* loaded pump resting at 0.07 V (pump bench, slow_cold, 0.55 V); 80 um starts it, and 88 um keeps the
+* start-up at 17.9 us now that the n-well no longer lags n3 (80 um gave 18.3 us, 96 um 17.7 us)
+XMO out n4 n3 nwo sky130_fd_pr__pfet_01v8_lvt L=0.35 W=88 nf=8 ad=19.1 as=19.1 pd=135.9 ps=135.9
 
 * n-well select
-* 1 um: charges only MO's n-well
-XMWA nwo out n3 nwo sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MWA 4 um: when clk4 pulls n4 down, MO's gate drags the n-well with it while n3 is high; 1 um let
+* n3 stand 0.35 V over the n-well while the pump starts (stress bench, slow_cold, schematic).
+* MWB 1 um: charges only MO's n-well
+XMWA nwo out n3 nwo sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMWB nwo n3 out nwo sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * gate node n4
 * p-well select of MD4 and MB4: the lower of n2 and n3. In steady state n3 never falls
 * below n2, so this is n2; during start-up n3 is pumped below n2, and a p-well on n2
 * forward biased MD4's drain by 0.88 V (stress bench, fast_hot, schematic).
-* 1 um: charges only the small p-well
-XMWC pwo n3 n2 pwo sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MWC 4 um: n3's rise drags the p-well up through MB4's long gate; 1 um let it stand 0.34 V over n2
+* while vin rises (stress bench, slow_cold, schematic). MWD 1 um: charges only the small p-well
+XMWC pwo n3 n2 pwo sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMWD pwo n2 n3 pwo sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 0.42/0.5 um: V4 inside its window at 1 uA, with the p-well at n2 in steady state
 XMD4 n3 n3 n4 pwo sky130_fd_pr__nfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -38,9 +42,10 @@ XC6 n6 clk1 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 * deep n-well select
 * Hold the deep n-well at the higher of n2 and out, the two p-wells it carries,
 * because n2 is above out during start-up and out is above n2 afterwards.
-* 1 um: charges only the deep n-well
-XMDA dnw out n2 dnw sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDB dnw n2 out dnw sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 8 um: the extracted deep n-well carries 157 fF, and with 1 um n2's first full swing stood 0.52 V
+* over it (stress bench, slow_cold, extracted; 4 um 0.44 V, 8 um 0.39 V)
+XMDA dnw out n2 dnw sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMDB dnw n2 out dnw sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * output capacitor
 * 30 pF in 20 units of 27.4 um, 15,015 um2 against 15,000 for six 50 um plates

@@ -13,13 +13,16 @@ SIZES = {
     # lepvo_stage
     "MD": ("n", 10, 0.5, 2), "MS": ("n", 10, 0.5, 2), "MN": ("n", 30, 0.5, 6), "MU": ("n", 0.42, 8, 1),
     "MWa": ("n", 2, 0.5, 1), "MWb": ("n", 2, 0.5, 1), "MWc": ("n", 2, 0.5, 1), "MWd": ("n", 2, 0.5, 1),
-    "MP": ("p", 1, 0.35, 1), "MQa": ("p", 1, 0.35, 1), "MQb": ("p", 1, 0.35, 1),
+    "MWe": ("n", 1, 0.5, 1),
+    "MP": ("p", 1, 0.35, 1), "MQa": ("p", 1, 0.35, 1), "MQc": ("p", 4, 0.35, 1), "MQd": ("p", 1, 0.35, 1),
     # lepvo_output
-    "MO": ("p", 80, 0.35, 8), "MWA": ("p", 1, 0.35, 1), "MWB": ("p", 1, 0.35, 1),
-    "MWC": ("n", 1, 0.5, 1), "MWD": ("n", 1, 0.5, 1), "MD4": ("n", 0.42, 0.5, 1), "MB4": ("n", 0.42, 20, 1),
-    "MN5": ("n", 10, 0.5, 2), "MN6": ("n", 2, 0.5, 1), "MDA": ("p", 1, 0.35, 1), "MDB": ("p", 1, 0.35, 1),
+    "MO": ("p", 88, 0.35, 8), "MWA": ("p", 4, 0.35, 1), "MWB": ("p", 1, 0.35, 1),
+    "MWC": ("n", 4, 0.5, 1), "MWD": ("n", 1, 0.5, 1), "MD4": ("n", 0.42, 0.5, 1), "MB4": ("n", 0.42, 20, 1),
+    "MN5": ("n", 10, 0.5, 2), "MN6": ("n", 2, 0.5, 1), "MDA": ("p", 8, 0.35, 2), "MDB": ("p", 8, 0.35, 2),
     # lepvo_fin2, and each half of lepvo_fin1 (40/20 um drawn as two of these, one under each clk1 stage)
     "FP": ("p", 20, 0.35, 4), "FN": ("n", 10, 0.35, 2),
+    # the clk2 clamp MK in lepvo_core (drawn beside clk2's final stage)
+    "MK": ("n", 10, 0.35, 2),
     # lepvo_killfin
     "KN": ("n", 10, 0.5, 2), "KP": ("p", 12, 0.35, 2),
     # lepvo_drv4
@@ -32,8 +35,9 @@ CAPS = {"C": (27.4, 5, 4), "CU": (25, 1, 1), "C4": (22.35, 2, 1), "C5": (22.4, 1
 # Wiring of each block: device, drain, gate, source
 STAGE_N = [("MN", "g", "u", "prev"), ("MS", "prev", "g", "node"), ("MD", "prev", "prev", "node"),
            ("MWa", "pw", "node", "prev"), ("MWb", "pw", "prev", "node"), ("MWc", "pw", "g", "node"),
-           ("MWd", "pw", "u", "prev"), ("MU", "u", "g", "node")]
-STAGE_P = [("MP", "g", "u", "next"), ("MQa", "nwp", "prev", "next"), ("MQb", "nwp", "next", "prev")]
+           ("MWd", "pw", "u", "prev"), ("MWe", "pw", "prev", "u"), ("MU", "u", "g", "prev")]
+STAGE_P = [("MP", "g", "u", "next"), ("MQa", "nwp", "g", "next"), ("MQc", "nwp", "next", "g"),
+           ("MQd", "nwp", "u", "next")]
 OUT_NWO = [("MO", "out", "n4", "n3"), ("MWA", "nwo", "out", "n3"), ("MWB", "nwo", "n3", "out")]
 OUT_PWO = [("MWC", "pwo", "n3", "n2"), ("MWD", "pwo", "n2", "n3"), ("MD4", "n3", "n3", "n4"),
            ("MB4", "n4", "n3", "n2")]
@@ -109,6 +113,7 @@ def place(top, cell, x, y, flip=False):
 
 def via(cell, x, y, lo=1):
     """Stacked vias from met{lo} to met3 centred on (x, y), with 0.4 um pads."""
+    x, y = snap(x), snap(y)   # a centre off the grid would make a cut 5 nm short
     if lo == 1:
         rect(cell, "via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
     rect(cell, "m2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
@@ -551,6 +556,15 @@ def core():
         band.riser(top, "vin", vin.left + 0.3, vin.center().y, lo=1)
         inp.riser(top, "vss", vss.right - 0.3, vss.center().y, lo=1)
     inp.via(top, "vss", xo + 0.2 + SW / 2, w=SW)
+    # The clk2 clamp MK, 65 um into stage 2's width: drain to vin and source to clk2 in the band,
+    # gate down to pd1, and a vss tap below its gate bar
+    mk, mkp = mos(*SIZES["MK"])
+    mb = mk.dbbox()
+    t = place(top, mk, STAGE_PITCH + 65.0, -BAND_H - 2.0 - mb.top)
+    wire(top, {"MK": (t, mkp, ("vin", "pd1", "clk2"))}, band, inp)
+    mb = t * mb
+    vt = tap(top, "p", mb.left, mb.bottom - 0.8, mb.right + 1.0, mb.bottom - 0.3)
+    inp.riser(top, "vss", vt.right - 0.3, vt.center().y, lo=1)
     # Substrate tie: a p-tap ring round the core on vss, joined to the vss track below each driver
     sub = ring(top, "p", top.dbbox().enlarged(1.5, 1.5), w=1.0)
     for t, ports, _ in placed:
