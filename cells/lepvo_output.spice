@@ -3,8 +3,9 @@
 
 * output switch
 * 88 um: at slow_cold its gate has only about 0.5 V of drive while the pump starts, and 40 um left the
-* loaded pump resting at 0.07 V (pump bench, slow_cold, 0.55 V); 80 um starts it, and 88 um keeps the
-* start-up at 17.9 us now that the n-well no longer lags n3 (80 um gave 18.3 us, 96 um 17.7 us)
+* loaded pump resting at 0.07 V (pump bench, slow_cold, 0.55 V); 80 um starts it. Once MWA kept the
+* n-well up with n3, 80 um started in 18.3 us, 88 um in 17.9 us and 96 um in 17.7 us (schematic);
+* 88 um gives 18.1 us with the final n-well of MP
 XMO out n4 n3 nwo sky130_fd_pr__pfet_01v8_lvt L=0.35 W=88 nf=8 ad=19.1 as=19.1 pd=135.9 ps=135.9
 
 * n-well select
@@ -42,10 +43,11 @@ XC6 n6 clk1 sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 * deep n-well select
 * Hold the deep n-well at the higher of n2 and out, the two p-wells it carries,
 * because n2 is above out during start-up and out is above n2 afterwards.
-* 8 um: the extracted deep n-well carries 157 fF, and with 1 um n2's first full swing stood 0.52 V
-* over it (stress bench, slow_cold, extracted; 4 um 0.44 V, 8 um 0.39 V)
+* MDA 8 um, MDB 16 um: the extracted deep n-well carries 157 fF, and n2's first full swing stood over
+* it by 0.52 V with 1 um devices, 0.44 V with 4 um, 0.39 V with 8 um and 0.38 V with MDB at 16 um
+* (stress bench, slow_cold, extracted)
 XMDA dnw out n2 dnw sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMDB dnw n2 out dnw sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMDB dnw n2 out dnw sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
 * output capacitor
 * 30 pF in 20 units of 27.4 um, 15,015 um2 against 15,000 for six 50 um plates

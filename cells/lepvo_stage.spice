@@ -28,7 +28,7 @@ XCU u kclk sky130_fd_pr__cap_mim_m3_1 W=25 L=25 $ 1.25 pF: about nine times the 
 
 * p-well select
 XMWa pw node prev pw sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: moves the p-well charge each cycle
-XMWb pw prev node pw sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: moves the p-well charge each cycle
+XMWb pw prev node pw sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: moves the p-well charge each cycle, and takes the p-well (82 fF extracted) down when node falls below prev (2 um left it 0.35 V over n2, 4 um 0.34 V, stress bench, fast_hot, extracted)
 XMWc pw g node pw sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: holds the p-well on node while MS conducts
 XMWd pw u prev pw sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: holds the p-well on prev from the kill until node next conducts, so it follows prev down without a threshold of lag (steady forward bias 0.33 V without it and 0.21 V with it, fast_hot, stress bench)
 XMWe pw prev u pw sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: ties the p-well to u while u is a threshold below prev, as while vin rises and MU has no drive; off once u is refreshed (u 0.33 V below the p-well without it, stress bench, slow_cold)

@@ -12,13 +12,13 @@ import klayout.db as db
 SIZES = {
     # lepvo_stage
     "MD": ("n", 10, 0.5, 2), "MS": ("n", 10, 0.5, 2), "MN": ("n", 30, 0.5, 6), "MU": ("n", 0.42, 8, 1),
-    "MWa": ("n", 2, 0.5, 1), "MWb": ("n", 2, 0.5, 1), "MWc": ("n", 2, 0.5, 1), "MWd": ("n", 2, 0.5, 1),
+    "MWa": ("n", 2, 0.5, 1), "MWb": ("n", 4, 0.5, 1), "MWc": ("n", 2, 0.5, 1), "MWd": ("n", 2, 0.5, 1),
     "MWe": ("n", 1, 0.5, 1),
     "MP": ("p", 1, 0.35, 1), "MQa": ("p", 1, 0.35, 1), "MQc": ("p", 4, 0.35, 1), "MQd": ("p", 1, 0.35, 1),
     # lepvo_output
     "MO": ("p", 88, 0.35, 8), "MWA": ("p", 4, 0.35, 1), "MWB": ("p", 1, 0.35, 1),
     "MWC": ("n", 4, 0.5, 1), "MWD": ("n", 1, 0.5, 1), "MD4": ("n", 0.42, 0.5, 1), "MB4": ("n", 0.42, 20, 1),
-    "MN5": ("n", 10, 0.5, 2), "MN6": ("n", 2, 0.5, 1), "MDA": ("p", 8, 0.35, 2), "MDB": ("p", 8, 0.35, 2),
+    "MN5": ("n", 10, 0.5, 2), "MN6": ("n", 2, 0.5, 1), "MDA": ("p", 8, 0.35, 2), "MDB": ("p", 16, 0.35, 4),
     # lepvo_fin2, and each half of lepvo_fin1 (40/20 um drawn as two of these, one under each clk1 stage)
     "FP": ("p", 20, 0.35, 4), "FN": ("n", 10, 0.35, 2),
     # the clk2 clamp MK in lepvo_core (drawn beside clk2's final stage)
