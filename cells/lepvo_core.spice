@@ -12,11 +12,6 @@
 * pu1, pd1: bootstrapped gates of clk1's PMOS and NMOS; pu2, pd2 those of clk2 (lepvo_drv1, lepvo_drv2)
 xf1 pu1 pd1 clk1 vin vss lepvo_fin1
 xf2 pu2 pd2 clk2 vin vss lepvo_fin2
-* clk2 clamp: clk2 floats in the dead time before ph2, and while the pump starts the kill of MS2 can
-* come late, so clk1's fall pulls n1, then n2 and the floating clk2, down together: clk2 went 0.51 V
-* below vss and n5 0.52 V below out (stress bench, slow_cold, schematic). MK lifts clk2 from vin with
-* clk1's own pull-down gate, so clk2 is held from the moment clk1 starts to fall; its p-well is vss.
-XMK vin pd1 clk2 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 10 um, as clk2's final NMOS: a follower from vin on pd1's 2 Vin, strong while clk2 is near vss and off before clk2 reaches vin
 xd4 clk1 early2 clk4 vin vss lepvo_drv4 $ clk4: low inside clk1's high time; rises with NOT ph2, before pd1 pulls clk1 down; MO's gate through C4
 xk3 ka1 clk3 vin vss lepvo_killfin $ clk3: ph1 through four stages, a stage before pd2 pulls clk2 down; kills MS1 and MS3
 xk5 ka2 clk5 vin vss lepvo_killfin $ clk5: ph2 through four stages, a stage before pd1 pulls clk1 down; kills MS2

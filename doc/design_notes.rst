@@ -191,13 +191,13 @@ The extracted core did not start at slow_cold
 ---------------------------------------------
 With the drawn core in the pump, the pump at slow_cold and 0.55 V stayed at 0.060 V, where the
 core's schematic gave 1.937 V with a 17.9 us start-up (pump bench, signoff sim, extracted and
-schematic core). At 0.6 V the extracted pump still gave 2.22 V in 9.8 us. The difference was
-pd1, the bootstrapped gate of clk1's final NMOS: it reached 0.80 V against 1.05 V on the
-schematic. The drawn core adds 48 fF of wiring to pd1, whose net runs to both halves of clk1's
-final stage, and in lepvo_drv2 the boost node x rested at 0.36 V instead of vin before each
-boost, because its reset NMOS MRX, with only 0.3 to 0.5 V of gate drive at slow_cold, could not
-return the charge that pd takes from x each cycle (debug run of the pump deck with the
-pre-driver's nodes saved, slow_cold, 0.55 V).
+schematic core). At 0.6 V the extracted pump still gave 2.22 V in 9.8 us. The first difference
+found was pd1, the bootstrapped gate of clk1's final NMOS: it reached 0.80 V against 1.05 V on the
+schematic, with 48 fF of the core's wiring on pd1 and lepvo_drv2's boost node x resting at 0.36 V
+instead of vin before each boost (debug run of the pump deck with the pre-driver's nodes saved,
+slow_cold, 0.55 V). The cause of x's low rest and its fix are in the entry Bootstrap node x of
+lepvo_drv2 rested below vin; with pd1 at 1.0 V the extracted pump still did not start (entry
+Extracted pump does not start at slow_cold, 0.55 V, below).
 
 Kill clocks released before the other clock has fallen
 ------------------------------------------------------
@@ -279,4 +279,66 @@ inside the core gives 1.92 V with an 18.1 us start-up (pump bench deck run by ng
 the extracted netlist). With an earlier pre-driver set, the wiring on the pump nodes, the output
 node and the MS gates each delayed the start by 1.4 to 6 us, and together they kept the pump in
 its low state, every node at its clock's swing and about 2.9 uA into the load. The start-up margin
-at 0.55 V is in the stages' start path, inside the drawn core. It stays an open item.
+at 0.55 V is in the stages' start path, inside the drawn core. Two checks inside the core, each
+drawn and extracted, did not start it either: MP of 3 um instead of 1 um (0.069 V) and MD of
+30 um instead of 10 um (0.125 V; the schematic start-up only went from 17.9 to 17.3 us). The
+extracted core alone, on its bench with the pre-drivers' typical edges at every corner, gives
+1.804 V at slow_cold (signoff run of the core's configuration), so the drawn stages start when
+their clocks and kills keep typical timing; at slow_cold the kills release 37 to 43 ns before the
+other clock has fallen (entry Kill clocks released before the other clock has fallen). It stays an
+open item, with the kill timing and MN1's turn-off as the next steps.
+
+MP's drain above its n-well while the pump starts
+-------------------------------------------------
+While the pump starts the kill comes late, so node's rise lifts g above both next and prev, and
+with MP's n-well on the higher of prev and next MP1's drain reached 0.61 V of forward bias (stress
+bench, slow_cold, 0.75 V, schematic core). The n-well is now the higher of g and next (MQa, MQc),
+with MQd holding it on next through the transfer phase: 0.28 V at most on the schematic core.
+Moving it cost 0.2 us of slow_cold start-up (pump bench, 0.55 V, schematic core).
+
+clk2 pulled below vss in the dead time
+--------------------------------------
+The kill of MS2 was weak because u lagged node (MN2 had 0.46 V of drive), so when clk1 fell, n2
+and the floating clk2 followed n1 down: clk2 went 0.51 V below vss and n5 0.52 V below out (stress
+bench, slow_cold, 0.75 V, schematic core). A clamp MK, a 10 um NMOS from vin to clk2 gated by pd1,
+held clk2 from the moment clk1 began to fall (clk2's lowest level from 20 to 30 us went from
+-0.30 V to -0.01 V), but with the extracted core it broke the supply step: the output after the
+step fell to 1.077 V and was still falling, against 1.818 V with the same circuit without MK (step
+bench, slow_cold, 0.75 to 0.55 V, extracted core; signoff run and signoff sim). After the step
+stage 3 stopped: u3 floated at 1.63 V, above what n5 could turn MP3 on against, so g3 stayed under
+n2 and MS3 never conducted (debug run of the step deck). MK was taken out of the core again; the
+forward bias that it mended is part of the open body_bias row (0.376 V at slow_cold without it,
+0.355 V with it; stress bench, extracted core).
+
+u below prev while the supply rises
+-----------------------------------
+Stage 1's node sits far below vin while the pump starts, so a u refreshed from node never turned
+MN on, and u sat 0.33 V below the p-well (stress bench, slow_cold, 0.75 V). MU now refreshes u from
+prev, and MWe ties the p-well to u while u is a threshold below prev. A stronger MU (L 2 um) bled
+away the kick (slow_cold output 1.87 V), and a diode from prev to u slowed the start-up to 20.7 us
+(pump bench, slow_cold, 0.55 V, schematic core); neither was kept.
+
+Wells dragged by gate coupling
+------------------------------
+When clk4 pulls n4 down, MO's gate drags its n-well 0.35 V under n3, and n3's rise pulls the output
+stage's p-well 0.34 V over n2 through MB4's long gate (stress bench, schematic core). MWA and MWC
+are now 4 um. A further select gated by n4 stretched the slow_cold start-up to 22 us and was not
+kept.
+
+Extracted wells are heavier than the schematic's
+------------------------------------------------
+The extracted wells carry 19 fF (MP's n-wells), 82 fF (the stage p-wells), 157 fF (the output's
+deep n-well), 44 fF and 63 fF (the output stage's n-well and p-well), where the schematic core has
+no well capacitance; a select pair leaves its well floating within a threshold (about 0.45 V at
+slow_cold). On the extracted core the worst forward bias in the core's cells was still 0.380 V
+(the output's deep n-well against n2 at n2's first swing) at slow_cold, 0.337 V at fast_hot and
+0.327 V at tt, at 0.75 V. MDB of 16 um and MWb of 4 um took it from 0.39 to 0.38 V; the rest is
+not mended.
+
+The schematic start-up leans on forward body bias
+-------------------------------------------------
+Each change that held a well tighter slowed the slow_cold start-up on the schematic core: the
+pre-drivers' own wells took it from 17.1 to 19.3 us, MP's n-well 0.2 us more, a select on MO's
+n-well gated by n4 to 22 us, and one set of tighter selects stopped the pump (0.077 V) (pump bench,
+slow_cold, 0.55 V, schematic core). MO of 88 um instead of 80 um won back part of it. The forward
+body bias had been lowering the lvt thresholds while the pump started.

@@ -21,8 +21,6 @@ SIZES = {
     "MN5": ("n", 10, 0.5, 2), "MN6": ("n", 2, 0.5, 1), "MDA": ("p", 8, 0.35, 2), "MDB": ("p", 16, 0.35, 4),
     # lepvo_fin2, and each half of lepvo_fin1 (40/20 um drawn as two of these, one under each clk1 stage)
     "FP": ("p", 20, 0.35, 4), "FN": ("n", 10, 0.35, 2),
-    # the clk2 clamp MK in lepvo_core (drawn beside clk2's final stage)
-    "MK": ("n", 10, 0.35, 2),
     # lepvo_killfin
     "KN": ("n", 10, 0.5, 2), "KP": ("p", 12, 0.35, 2),
     # lepvo_drv4
@@ -556,15 +554,6 @@ def core():
         band.riser(top, "vin", vin.left + 0.3, vin.center().y, lo=1)
         inp.riser(top, "vss", vss.right - 0.3, vss.center().y, lo=1)
     inp.via(top, "vss", xo + 0.2 + SW / 2, w=SW)
-    # The clk2 clamp MK, 65 um into stage 2's width: drain to vin and source to clk2 in the band,
-    # gate down to pd1, and a vss tap below its gate bar
-    mk, mkp = mos(*SIZES["MK"])
-    mb = mk.dbbox()
-    t = place(top, mk, STAGE_PITCH + 65.0, -BAND_H - 2.0 - mb.top)
-    wire(top, {"MK": (t, mkp, ("vin", "pd1", "clk2"))}, band, inp)
-    mb = t * mb
-    vt = tap(top, "p", mb.left, mb.bottom - 0.8, mb.right + 1.0, mb.bottom - 0.3)
-    inp.riser(top, "vss", vt.right - 0.3, vt.center().y, lo=1)
     # Substrate tie: a p-tap ring round the core on vss, joined to the vss track below each driver
     sub = ring(top, "p", top.dbbox().enlarged(1.5, 1.5), w=1.0)
     for t, ports, _ in placed:
