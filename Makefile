@@ -20,10 +20,13 @@ pydeps:
 typ: pydeps layout
 	$(SIGNOFF) sim $(CONFIG) pump --corner tt --at vdd=0.6 --samples 0
 
-# run the pump at every corner, then the mismatch seeds at slow and cold
+# run the pump at every corner, then the mismatch seeds at slow and cold; signoff sim exits 1 where a
+# row is missed, so both runs are made and the target fails if either missed a row
 corners: pydeps layout
-	$(SIGNOFF) sim $(CONFIG) pump --corner tt,slow_cold,fast_hot --at vdd=$(VIN) --samples 0 --out build/corners/nominal
-	$(SIGNOFF) sim $(CONFIG) pump --corner slow_cold --at vdd=$(VIN) --samples 10 --out build/corners/seeds
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) pump --corner tt,slow_cold,fast_hot --at vdd=$(VIN) --samples 0 --out build/corners/nominal || status=1; \
+	$(SIGNOFF) sim $(CONFIG) pump --corner slow_cold --at vdd=$(VIN) --samples 10 -j 4 --out build/corners/seeds || status=1; \
+	exit $$status
 
 # run one block bench (clock, stage or output) at one corner on the schematic:
 # make block BENCH=stage CORNER=slow_cold VIN=0.55
