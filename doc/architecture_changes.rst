@@ -118,3 +118,40 @@ Cost: four MIM bootstrap capacitors of 0.1 to 1 pF and 24 small devices a pre-dr
 the pump starts at slow_cold. The whole pump at tt, 0.6 V draws 39.7 uA at 47.1 % efficiency
 (was 39.7 uA and 46.9 %), and at slow_cold, 0.55 V gives 1.86 V with a 21.7 us start-up
 (was 0.027 V); both from the pump bench on the schematic, signoff sim.
+
+The drawn core
+--------------
+
+The plan leaves the split between drawn and schematic cells open. The drawn cell, lepvo_core,
+holds everything that carries the pump's charge or sits on a boosted node: the three stages, the
+output stage, every pumping, kill and output capacitor, the final clock stages (lepvo_fin1,
+lepvo_fin2), the kill clocks' final stages (lepvo_killfin) and clk4's NAND (lepvo_drv4). The clock
+generator and the pre-drivers stay schematic cells outside it. layout/lepvo_core.py draws it with
+the three stages alike in orientation and wiring, each pumping capacitor as 20 MIM units of
+27.4 um on an equal strap from its clock, and clk1's final stage as two halves (each PMOS 20 um,
+NMOS 10 um), one under each stage that clk1 drives, so both of its capacitors see the same strap.
+The core is 581.21 um by 191.25 um (111,155 um2).
+
+Cost: the extraction adds 8.1 pF of wiring capacitance, most of it the MIM units' fringe between
+their own plates (about 1.36 pF a pumping capacitor) and 0.47 pF from clk1 to vss; the
+bootstrapped gate pd1 gains 48 fF, because it runs to both halves of clk1's final stage. The whole
+pump at tt, 0.6 V gives 2.236 V at 41.9 % with the extracted core against 2.257 V at 54.7 % with
+the core's schematic, and at slow_cold, 0.55 V it does not start (0.042 V) where the schematic core
+gives 1.93 V (pump bench, signoff run and signoff sim).
+
+Wells of the switches that move with their nodes
+------------------------------------------------
+
+The plan puts each MOS body on a rail or on one of its nodes. In the circuit the bootstraps'
+reset switches (MRX, MRXB in a p-well; MRY, MRYB in an n-well, in lepvo_drv1 and lepvo_drv2) sit
+in wells of their own, held at the lower (p-well) or higher (n-well) of their node and the rail by
+a select pair and a follower gated by the rail; MP_k's n-well is the higher of next and g_k
+(MQa_k, MQc_k), held on next through the transfer phase (MQd_k); MU_k refreshes u_k from prev,
+and MWe_k ties the p-well to u_k while u_k is a threshold below prev. The reason is the forward
+body bias while the pump starts: it fell from 0.61 V to 0.38 V (stress bench, slow_cold, 0.75 V,
+extracted core).
+
+Cost: eight more devices a pre-driver and three a stage, and start-up time: the forward bias had
+been lowering the lvt thresholds, and the schematic core's slow_cold start-up went from 17.9 us to
+19.5 us (pump bench, slow_cold, 0.55 V); tt efficiency with the extracted core went from 43.3 % to
+41.9 %. MO is 88 um (was 80) to win back part of the start-up.

@@ -4,9 +4,15 @@ Design review
 The plan (Lepvo architecture) was reviewed before any circuit was designed, a second time
 later, and its changes (Changes to the plan since its review) twice more by reviewers who got
 only the specification and the plan. Each finding is below with its failing case, severity,
-fix as built, and the run that covers it. Figures are from schematic runs with ``signoff sim``
-(pump and stress benches, 30 us, every node from 0 V) unless a row names a block bench. A case
-whose run has no figure yet says so; open cases are also listed in signoff/pending.
+fix as built, and the run that covers it. The first circuit was reviewed after it was built
+(Review of the first circuit), and the bootstrapped final stages once more before they were
+built into the pump, by a reviewer who got only the specification, the plan and the changes.
+Figures are from the pump, step and stress benches (30 us or 40 us, every node from 0 V) with the
+drawn core extracted, in ``signoff run`` on commit 1f828e8 or in the review runs of that commit
+(``signoff sim`` into build/review_final), unless a row names the schematic core or a block bench;
+the switches bench reads device currents and so runs on the schematic core, and the block benches
+(clock, stage, output) are schematic and come from ``make crossings`` on the same commit. A case
+whose run has no figure says so; open cases are also listed in signoff/pending.
 
 Plan review
 -----------
@@ -24,47 +30,47 @@ Plan review
      - One node driving both MS3 and MO needs 2 Vin of at least 1.2 V; at slow_cold it is 1.1 V.
      - high
      - n5/n6 cross-coupled pair on out (lepvo_output XMN5, XMN6, XC5, XC6) feeds MP3; n4 feeds MO alone.
-     - Least gate drive while conducting, pump bench: MS3 0.76 V and MO 0.45 V at tt, 0.6 V; 0.90 V and 0.26 V at fast_hot, 0.75 V. At slow_cold the pump rests in a low state, so there is no figure yet.
+     - Output bench (stages 2 and 3 real, schematic): least overdrive of MS3 0.122 V and MO 0.056 V at slow_cold, 0.55 V; 0.416 and 0.083 V at fast_hot, 0.55 V; 0.607 and 0.153 V at fast_hot, 0.75 V (make crossings). MO's 0.056 V at slow_cold is under the plan's 0.1 V: listed (crossings). Pump, schematic core (switches bench): least Vgs of MS3 0.655 V and Vsg of MO 0.475 V at slow_cold; pump vout at slow_cold 0.042 V with the extracted core (listed) and 1.921 V with the schematic core.
    * - R2
      - n4 has no DC load, so V4 creeps and MO loses drive over thousands of cycles.
      - high
      - MB4, 0.42/20 um from n4 to n2 gated by n3 (lepvo_output XMB4).
-     - V4 0.669 V with a drift of 0.0 mV/us at tt, 0.697 V at fast_hot, 0.75 V (pump bench). No slow_cold figure yet.
+     - V4 and its drift over the last 5 us, pump bench, extracted core: 0.683 V and -0.0002 mV/us at tt, 0.6 V; 0.705 V and 0.0000 mV/us at fast_hot, 0.75 V; 0.621 V at fast_hot, 0.55 V; at slow_cold 0.471 V in the low state (0.749 V, -3.4 mV/us, still settling, with the schematic core). Output bench: 0.705 V inside its window (0.624 to 0.841 V) at slow_cold, 0.763 V over its top (0.679 V) at fast_hot, 0.75 V: listed (returned-charge).
    * - R3
      - MS conducts backwards in every dead time.
      - high
      - Kicked gate node u with CU and MU, kill clocks clk3 and clk5 (lepvo_kill), MN W/L 60 against MP's 2.9 (lepvo_stage).
-     - Charge returned a cycle, pump bench: MS1 11, MS2 35, MS3 54 fC at tt, 0.6 V; 32, 40, 18 fC at fast_hot, 0.75 V; budget 50 fC. MS3 at tt is over by 4 fC and is listed.
+     - Charge returned a cycle, switches bench (schematic core), budget 50 fC: MS1 29, MS2 2.7, MS3 0.001 fC at tt, 0.6 V; 39, 64, 9 fC at fast_hot, 0.75 V; 37, 4.4, 34 fC at fast_hot, 0.55 V; 1963, 2440, 526 fC at slow_cold, 0.55 V, where the kills release 43 and 47 ns early (clock bench). Listed (returned-charge).
    * - R4
      - MO conducts backwards in both dead times.
      - high
      - clk4 is the NAND of clk1 and clk1 two stages early (lepvo_drv4), low only inside clk1's high time.
-     - MO returns 14 fC a cycle at tt, 0.6 V (budget 20 fC), but 131 fC at fast_hot, 0.75 V and 419 fC at fast_hot, 0.55 V: listed. Ripple 13.8 mV at tt and 21.1 mV at fast_hot.
+     - MO returns 33 fC a cycle at tt, 58 fC at slow_cold, 254 fC at fast_hot, 0.75 V and 797 fC at fast_hot, 0.55 V (switches bench, schematic core; budget 20 fC): listed. Ripple, pump bench, extracted core: 14.7 mV at tt, 25.2 mV at fast_hot, 0.75 V, 34.3 mV at fast_hot, 0.55 V (listed with the crossings).
    * - R5
      - A driver budget set as a resistance needs 1.7 mm of NMOS near threshold.
      - medium
-     - Drivers sized for the charge per edge (lepvo_drv1 final stage 150 um NMOS, 100 um PMOS; lepvo_drv2 half of it).
-     - Clock bench at tt: clk1 fall residual 3.4 mV, rise within 1.1 mV of vin, drivers 29.3 uA in all with the pumping capacitors as load; clk4 falls 4.2 ns after clk1 rises and rises 4.5 ns before clk1 falls. Pump bench at tt: 39.7 uA and 46.9 %. The slow_cold edge residual of the present drivers is not run yet.
+     - Drivers sized for the charge per edge; the final devices now have bootstrapped gates with about 2 Vin of drive (lepvo_fin1: PMOS 40 um, NMOS 20 um; lepvo_fin2 half of it; pre-drivers lepvo_drv1, lepvo_drv2).
+     - Clock bench (schematic, its top plates clamped so a floating clock is not pulled across): fall residuals 4.7 and 5.2 mV at tt, 8.7 and 7.3 mV at slow_cold, 20.0 and 11.3 mV at fast_hot, 0.75 V; edges 3.1 to 4.9 ns at slow_cold; drivers' switching current 9.2 uA at tt against the plan's 7.5 uA (over; the efficiency row is met). Pump at tt, extracted core: 44.5 uA and 41.9 %.
    * - R6
      - n3 droops while MO conducts, and MO's gate does not follow.
      - medium
      - C3 of 30 pF; the droop sits in V4's window.
-     - MO's least drive over its whole conduction window is 0.45 V at tt and 0.26 V at fast_hot, 0.75 V (pump bench).
+     - MO's least Vsg over its conduction window, switches bench (schematic core): 0.475 V at slow_cold, 0.55 V; 0.293 V at fast_hot, 0.75 V; 0.153 V at fast_hot, 0.55 V.
    * - R7
      - MN1 has only Vin of drive, so MS1 can stay on into n1's high phase at slow_cold.
      - medium
      - MN1 of 30 um, W/L 60 (lepvo_stage XMN).
-     - MS1 returns 11 fC a cycle at tt (pump bench). The stage bench at slow_cold is not run yet.
+     - Stage bench at the drivers' own timing: MS1's gate 0.010 V over vin when clk1 starts to rise at slow_cold, 0.55 V (off), 0.110 V at fs, 0 C. In the pump at slow_cold MS1 still returns 1.96 pC a cycle, from the kill's release (switches bench, schematic core): listed.
    * - R8
      - Wells forward biased at start-up.
      - medium
-     - p-well select pair and MWc, MWd (lepvo_stage); deep n-wells on vin and out (lepvo_core); MP's n-well at the higher of next and prev (XMQa, XMQb); MO's n-well select; MD4 and MB4's p-well at the lower of n2 and n3 (lepvo_output XMWC, XMWD).
-     - Stress bench at 0.75 V: body_v 0.70 V at tt and fast_hot, 0.72 V at slow_cold, within the first 2 us; 0.27 V at most after 5 us. Unmet and listed.
+     - p-well select pair and MWc, MWd (lepvo_stage); deep n-wells on vin and out (lepvo_core); MP's n-well at the higher of next and g (XMQa, XMQc), held on next through the transfer phase (XMQd); the pre-drivers' reset switches in wells of their own; MO's n-well select; MD4 and MB4's p-well at the lower of n2 and n3 (lepvo_output XMWC, XMWD).
+     - Stress bench at 0.75 V, extracted core: body_v 0.328 V at tt, 0.376 V at slow_cold, 0.333 V at fast_hot (signoff run on commit 1f828e8); unmet and listed. The well junctions are not elements of the netlists (listed, junction-diodes).
    * - R9
      - The start-up estimate was about three times optimistic.
      - medium
      - Start-up floor in the measurement (below); MD and MS sized for start-up.
-     - startup_us 6.4 us at tt, 0.6 V; 10.0 us at tt and 6.1 us at fast_hot, 0.55 V. At slow_cold the pump does not start: listed. The 40 us settling run is not run yet.
+     - startup_us with the extracted core at 0.55 V: 9.0 us at tt, 6.9 us at fast_hot, not reached at slow_cold (listed; 19.9 us with the schematic core). 40 us runs (scratch copy of the pump deck, build/review_final): the 25 to 30 us mean is within 0.008 % of the 35 to 40 us mean at tt and 0.0005 % at fast_hot, 0.55 V, and within 0.28 % at slow_cold with the schematic core (limit 0.5 %); the extracted slow_cold run rests at 0.04 V.
 
 Second review of the plan
 -------------------------
@@ -82,22 +88,22 @@ Second review of the plan
      - MS2 and MS3 stay on through the dead time after their own transfer, because prev's clock falls first and node follows it down.
      - high
      - The kill scheme of R3: MS is turned off one driver stage before prev's clock falls.
-     - MS2 35 fC and MS3 54 fC a cycle at tt (pump bench), against 50 fC. No slow_cold figure yet, because the pump does not start there.
+     - Switches bench (schematic core): MS2 and MS3 return 2.7 and 0.001 fC at tt, 64 and 9 fC at fast_hot, 0.75 V, 2440 and 526 fC at slow_cold, 0.55 V, against 50 fC; on the stage bench at the drivers' timing at slow_cold 3.25 pC and 0.1 fC. Listed (returned-charge).
    * - 2
      - A pump resting in a low state meets the start-up rows, because the 90 % level of a low output is reached early.
      - high
      - startup_us is the run's length when vout_v is below 2.5 Vin (lepvo/measure.py).
-     - tests/test_measure.py: a waveform settling at 0.2 V is not a start-up; one settling at 1.5 V is, at 6.9 us.
+     - tests/test_measure.py: a waveform settling at 0.2 V is not a start-up; one settling at 1.5 V is, at 6.9 us. The extracted slow_cold pump, settling at 0.042 V, reads startup_us = 30 us, the run's length.
    * - 3
      - A deep n-well on out is forward biased by the p-wells while out is still low, and body_v did not look at well junctions.
      - medium
      - body_v counts every well junction of lepvo_core. Stage 1's deep n-well is on vin, which its p-well never exceeds.
-     - Stress bench: the p-well to deep n-well junctions reach 0.22 V at most while the pump starts. The substrate PNP itself is not modelled.
+     - p-well to deep n-well forward bias, block benches (schematic, whole run from the initial condition): stage bench 0.18 V at slow_cold, 0.39 V at fast_hot, 0.75 V; output bench 0.17 V and 0.10 V (make crossings). The stress bench holds no well junction element (listed, junction-diodes).
    * - 4
      - The p-well select pair leaves MS2 and MS3 a threshold of body effect while they conduct.
      - medium
      - MWc ties the p-well to node while g is high (lepvo_stage XMWc).
-     - Stage bench at tt: the p-well sits between 1.3 mV below and 7.1 mV above n2 while MS2 conducts.
+     - Stage bench at the drivers' timing: the p-well sits between 6 mV below and 7 mV above n2 while MS2 conducts at slow_cold, and between 262 mV below and 26 mV above at fast_hot, 0.75 V (make crossings).
 
 Review of the changes
 ---------------------
@@ -115,22 +121,22 @@ Review of the changes
      - clk4 from an early tap falls before clk1 rises, while n3 is still below out, so MO conducts backwards.
      - high
      - clk4 is the NAND of clk1 and clk1 two stages early (lepvo_drv4).
-     - MO returned 240 fC to 1.27 pC a cycle at tt with an early-tap clk4 and returns 14 fC with the NAND (pump bench).
+     - MO returns 33 fC at tt, 58 fC at slow_cold, 254 and 797 fC at fast_hot, 0.75 and 0.55 V (switches bench); clk4 falls 4.0 ns after clk1 rises at tt, 17.9 ns at slow_cold, 0.93 ns at fast_hot, 0.75 V (clock bench): always after.
    * - C2
      - With one driver stage of kill advance, MN may not pull g down before prev starts to fall.
      - medium
      - The one-stage advance is kept. Three stages of advance returned no charge at tt but took about 45 ns of the 65 ns clock window at slow_cold.
-     - MS2 35 fC and MS3 54 fC at tt; listed for MS3.
+     - Clock bench: clk3 and clk5 lead the clocks that they guard by 12.1 and 17.6 ns at slow_cold and 1.0 and 1.3 ns at fast_hot, 0.75 V, but release 43 and 47 ns before the other clock has fallen at slow_cold; the returned charge is in R3, listed.
    * - C3
      - Stage 1's deep n-well select PMOS on vin is forward biased when vin steps up at t = 0.
      - medium
      - Stage 1's deep n-well is tied to vin and has no select pair.
-     - Stress bench: stage 1's p-well still jumps by 0.58 V with vin at t = 0 through its junction capacitance; part of the listed body_v.
+     - Not measurable: no well junction is an element of the netlists (listed, junction-diodes); the stage bench's p-well to deep n-well figure is in case 3.
    * - C4
      - MD and MS together are narrower than the plan's start-up criterion, so the pump can rest in a low state at slow_cold.
      - medium
      - None yet. MD ten times wider gave 0.064 V against 0.045 V in the same configuration, so width alone is not the cause (design notes).
-     - Listed with the slow_cold rows.
+     - Pump bench at slow_cold, 0.55 V: 0.042 V with the extracted core (listed); 1.921 V in 19.9 us with the schematic core. MD of 30 um in the drawn core gave 0.125 V (design notes).
    * - C5
      - Well junctions as capacitances cannot conduct or inject into the substrate.
      - medium
@@ -140,7 +146,7 @@ Review of the changes
      - Deep n-wells that swing with their nodes add input current.
      - low
      - Deep n-wells on vin and out, which do not swing.
-     - 46.9 % at tt against 39.7 % with deep n-wells on their nodes (pump bench).
+     - Efficiency at tt, 0.6 V: 41.9 % with the extracted core, 54.7 % with the schematic core (pump bench).
 
 Second review of the changes
 ----------------------------
@@ -161,29 +167,177 @@ circuit no longer has.
      - At slow_cold MN (0.9 Vin of drive) barely beats MP (1.1 Vin) during the kill, so g falls too slowly and MS is still on when prev falls.
      - high
      - None. MP of 0.42/1.0 um gave 47.1 % at tt but MS3 returned 60 fC, and the unloaded output at slow_cold fell from 0.62 V to 0.23 V.
-     - Pump bench, tt and slow_cold without the sink. Open with the slow_cold rows.
+     - Stage bench at the drivers' timing: MS1's gate 0.010 V over vin when clk1 rises at slow_cold, 0.110 V at fs, 0 C, where MS1 returns 1.66 pC and MS2 7.25 pC a cycle (make crossings). Listed (crossings).
    * - D2
      - A three-stage kill advance and the latch's dead time leave about 22 ns of transfer at slow_cold.
      - high
      - The kill advance is one driver stage.
-     - Unloaded output at slow_cold 0.62 V with one stage of advance against 0.35 V with three (pump bench).
+     - Clock bench at slow_cold: kill advance 12.1 and 17.6 ns; the transfer window that the early release leaves is in R3. The unloaded slow_cold pump was not run.
    * - D3
      - MD and MS together are narrower than the plan's start-up rule.
      - high
      - None yet; as C4 above.
-     - Listed with the slow_cold rows.
+     - Pump bench at slow_cold, 0.55 V: as C4. Listed with the slow_cold rows.
    * - D4
      - MD4 and MB4's p-well has only a select pair, which lags n2 when clk2 falls.
      - medium
      - None yet.
-     - Stress bench: MB4's junction reaches 0.30 to 0.33 V between 0.3 and 0.7 us, and 0.16 to 0.24 V after 5 us. Part of the listed body_v.
+     - Output bench: the output stage's p-well junctions 0.079 V at slow_cold and 0.204 V at fast_hot, 0.75 V over the last 5 us (make crossings); while the pump starts they are part of the listed body_v.
    * - D5
      - clk4 falls at the NAND's threshold, before clk1 has finished rising, so MO can conduct backwards at fast_hot.
      - low
      - None. clk1 through two inverters into the NAND left MO's returned charge at fast_hot unchanged (132 fC at 0.75 V, 427 fC at 0.55 V), so this is not the cause. V4 is 0.61 V at fast_hot and 0.55 V, which leaves MO little margin to turn off while n3 is low.
-     - Pump bench at fast_hot; listed (returned-charge).
+     - MO at fast_hot returns 254 fC (0.75 V) and 797 fC (0.55 V) a cycle (switches bench, schematic core); V4 is 0.705 and 0.621 V on the pump against window tops of 0.679 and 0.479 V. Listed (returned-charge).
    * - D6
      - Capacitances in place of junction diodes neither clamp nor inject.
      - low
      - None yet; as C5 above.
      - Listed (junction-diodes).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read device by device and run at slow_cold at 0.55, 0.6 and 0.65 V and
+through a supply step (Lepvo plan review, section Review of the first circuit).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 26 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built, or reason for none
+     - Run and figure
+   * - F1
+     - No gate drive beyond Vin while the pump starts at slow_cold: n1 to n3 rise together and out stays under 0.02 V at 0.55 V.
+     - high
+     - The final devices of clk1 and clk2 take bootstrapped gates from each phase's pre-driver (lepvo_drv1, lepvo_drv2; lepvo_fin1, lepvo_fin2 in the core), so the clocks stay stiff at slow_cold (Changes to the plan since its review, section Final clock stages with bootstrapped gates, split by phase).
+     - Pump bench, slow_cold, 0.55 V: the extracted pump still rests in its low state (0.042 V, no start within 30 us; signoff run on commit 1f828e8), so F1 stays open with the slow_cold rows. With the core's schematic it gives 1.921 V in 19.9 us (was 0.027 V), and the extracted pump meets the slow_cold rows from 0.57 V (2.071 V, 19.5 us). Listed.
+   * - F2
+     - Stage 1 latches on after a supply step from 0.75 V to 0.55 V at slow_cold: MS1 stays on in both phases and clk1 rises to 0.16 V.
+     - high
+     - The stiff clocks of F1 keep n1 swinging, so MN1 turns MS1 off; the step is a row of the project's own configuration (supply_step).
+     - supply_step: 1.818 V over the last 5 us at slow_cold after the step from 0.75 V to 0.55 V, extracted core (signoff run on commit 1f828e8); 1.950 V at fast_hot (build/review_final). A clamp on clk2 that broke this row was taken out (design notes).
+   * - F3
+     - The supply stepped at t = 0 while every other node was at 0 V, which set the forward body bias.
+     - medium
+     - vin rises from 0 V in 1 us in the pump, stress and step benches (stated in each deck); the forward bias that remains is the circuit's.
+     - Stress bench at 0.75 V, extracted core: body_v 0.376 V at slow_cold, 0.333 V at fast_hot, 0.328 V at tt (was 0.70 to 0.72 V); still over 0.3 V and listed.
+   * - F4
+     - Block benches were hand-edited per corner with an absolute kit path.
+     - low
+     - The clock, stage and output benches are benches of signoff/lepvo.toml with ``.param vdd``; ``make block BENCH=... CORNER=... VIN=...`` runs one at any corner, and ``make crossings`` runs each at the crossings.
+     - make crossings on commit 1f828e8: clock, stage and output benches at slow_cold, ss with low RC, sf and fs at 0 C (0.55 V), fast_hot at 0.55 and 0.75 V and ff with high RC, each one signoff sim command; figures in the section Review runs on the drawn core.
+   * - F5
+     - ``make typ`` assumed installed packages.
+     - low
+     - ``make pydeps``, a prerequisite of every target that runs Python, installs numpy, pytest and KLayout's module where missing; ``make typ`` and ``make corners`` draw the core first.
+     - .ci/run on a clean clone with an empty HOME (the run named in the README).
+
+Review of the bootstrapped final stages
+---------------------------------------
+
+One reviewer who got only the specification, the plan and Changes to the plan since its review
+tried to break the bootstrapped final clock stages at the worst corner, before they were built
+into the pump. Its cases, with what was built and run for each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 26 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built, or reason for none
+     - Run and figure
+   * - B1
+     - The start-up at slow_cold, 0.55 V (21.7 us with the first bootstrapped drivers) is over the 20 us limit.
+     - high
+     - The pre-drivers keep x and y within their rails (lepvo_drv2: MHn 6 um, CX 1 pF) so pd1 reaches 0.995 V with the extracted core (was 0.80 V); the start-up at slow_cold with the extracted core is not mended.
+     - Pump bench, slow_cold, 0.55 V: extracted core 0.042 V, no start (missed, listed); schematic core 1.921 V in 19.9 us (build/review_final/pump_schematic_slow_cold_0v55).
+   * - B2
+     - In the first cycles the bootstrap capacitors are not yet charged, so the reset devices and the final gates have only Vin of drive while the supply ramps.
+     - high
+     - Each reset device is cross-coupled from the other phase's boosted node, so it gains drive as soon as its partner swings; the supply ramp of 1 us is in every pump bench.
+     - Start-up from 0 V with the supply ramp: 6.8 us at tt, 0.6 V and 5.3 us at fast_hot, 0.75 V (pump bench, extracted core, build/review_final); the pre-drivers' own worst forward bias 0.298 V while the supply ramps (stress bench, slow_cold, 0.75 V, run of the pre-driver work, listed in the design notes).
+   * - B3
+     - The first boost after the supply ramp overshoots, so a final device or a bootstrap device sees more than 1.95 V at ff, 0.75 V.
+     - high
+     - None needed if the stress bench's terminal_v stays under its limit.
+     - Stress bench at 0.75 V, extracted core: terminal_v 1.595 V at slow_cold, 1.590 V at tt, 1.530 V at fast_hot against 1.95 V (signoff run on commit 1f828e8). The stage block bench started from its initial condition reads 2.08 V at fast_hot, 0.75 V (make crossings); the pump never reaches that.
+   * - B4
+     - Boosted nodes below vss or above vin forward bias the junctions of the bootstrap devices.
+     - high
+     - Each reset switch of a bootstrap sits in its own well at the lower (p-well) or higher (n-well) of its node and rail, held by a select pair and a follower gated by the rail.
+     - Pre-drivers' worst forward bias 0.298 V at slow_cold, 0.284 V at tt, 0.227 V at fast_hot (stress bench, 0.75 V, extracted core, pre-driver runs); the whole row is 0.376 V, set in the core (listed).
+   * - B5
+     - A pre-driver device between a node boosted to 2 Vin and one pushed to -0.8 Vin sees about 2.6 Vin.
+     - high
+     - No device joins a node boosted up to one pushed down: the up-boost (x) and down-boost (y) are in separate branches.
+     - Largest terminal voltage of the whole pump 1.595 V (stress bench, slow_cold, 0.75 V); in the pre-drivers 1.42 V (drv1 MNH).
+   * - B6
+     - MS1 reopens when clk3 falls before pd1 has pulled clk1 down.
+     - medium
+     - clk3 is ph1's chain four stages late (lepvo_kill), which falls after ph1's fall has released clk1's PMOS and pd1 has begun to rise.
+     - MS1 returns 29 fC a cycle at tt, 0.6 V and 39 fC at fast_hot, 0.75 V, but 1.96 pC at slow_cold, 0.55 V (switches bench, schematic core, build/review_final): the kill timing at slow_cold, listed (returned-charge).
+   * - B7
+     - With each clock's two devices driven from the two phases, the clocks are no longer non-overlapping.
+     - medium
+     - Both final devices of one clock take their gates from opposite phases, so the latch's dead time separates them; clk1 and clk2 themselves overlap only through their edges.
+     - Clock bench, schematic: non-overlap at 10 % 1.4 and 1.9 ns at tt, 6.5 and 10.6 ns at slow_cold, 0.19 and 0.31 ns at fast_hot, 0.75 V; negative at sf and fs, 0 C (-5.5 and -5.0 ns): listed (crossings).
+   * - B8
+     - Shoot-through within one clock: the release of pu and the assertion of pd are skewed.
+     - medium
+     - The break-before-make is the latch's dead time less the pre-drivers' skew.
+     - Driver switching current on the clock bench 9.2 uA at tt (plan budget 7.5 uA), 5.2 uA at slow_cold, 18.0 uA at fast_hot, 0.75 V, and 40 uA at sf, 0 C (listed with the crossings); the whole pump at tt draws 44.5 uA at 41.9 % (extracted core).
+   * - B9
+     - Mismatch moves the start-up at slow_cold over 20 us.
+     - medium
+     - As B1.
+     - make corners VIN=0.55: none of the 10 seeds at slow_cold starts within 30 us (0.030 to 0.396 V, extracted core): listed (startup_mismatch).
+   * - B10
+     - The kill clocks switch at Vin while the clocks are driven harder, so the kill can come late against the clock edges.
+     - medium
+     - The kill clocks keep their one-stage advance from the phase chain; returned charge is measured on the switches bench.
+     - Pump bench, slow_cold, 0.55 V: extracted core 0.042 V, no start (missed, listed); schematic core 1.921 V in 19.9 us (build/review_final/pump_schematic_slow_cold_0v55).0
+   * - B11
+     - clk4 rises late against clk1's fall with an 80 um MO on C4.
+     - medium
+     - lepvo_drv4 drives C4 (2 pF) from early, one driver stage before clk1 falls.
+     - Pump bench, slow_cold, 0.55 V: extracted core 0.042 V, no start (missed, listed); schematic core 1.921 V in 19.9 us (build/review_final/pump_schematic_slow_cold_0v55).1
+   * - B12
+     - clk4 falls early at ff and 70 C, before clk1 has risen, so MO conducts backwards.
+     - medium
+     - clk4 is the NAND of clk1 and early, so it falls only after clk1 has crossed the NAND's threshold.
+     - Pump bench, slow_cold, 0.55 V: extracted core 0.042 V, no start (missed, listed); schematic core 1.921 V in 19.9 us (build/review_final/pump_schematic_slow_cold_0v55).2
+   * - B13
+     - MO (80 um) leaks at ff and 70 C while it should be off.
+     - medium
+     - None beyond V4's window; judged by the ripple and vout rows at fast_hot.
+     - Pump bench, slow_cold, 0.55 V: extracted core 0.042 V, no start (missed, listed); schematic core 1.921 V in 19.9 us (build/review_final/pump_schematic_slow_cold_0v55).3
+   * - B14
+     - Wiring at the core's boundary loads the boosted nets (pu1, pd1, pu2, pd2) and takes away boost.
+     - medium
+     - Pump bench, slow_cold, 0.55 V: extracted core 0.042 V, no start (missed, listed); schematic core 1.921 V in 19.9 us (build/review_final/pump_schematic_slow_cold_0v55).4fix
+     - Pump bench, slow_cold, 0.55 V: extracted core 0.042 V, no start (missed, listed); schematic core 1.921 V in 19.9 us (build/review_final/pump_schematic_slow_cold_0v55).4
+   * - B15
+     - The pre-drivers' added current leaves little efficiency margin once the core is extracted.
+     - medium
+     - Every added current is in the pump bench's input current.
+     - Pump bench, slow_cold, 0.55 V: extracted core 0.042 V, no start (missed, listed); schematic core 1.921 V in 19.9 us (build/review_final/pump_schematic_slow_cold_0v55).5
+   * - B16
+     - In the dead time both devices of a clock are off and the clock floats.
+     - low
+     - The dead time is a few ns at tt; the floating clock is held by its capacitors.
+     - Pump bench, slow_cold, 0.55 V: extracted core 0.042 V, no start (missed, listed); schematic core 1.921 V in 19.9 us (build/review_final/pump_schematic_slow_cold_0v55).6
+   * - B17
+     - A clock parked in one state leaves a bootstrapped gate to leak away.
+     - low
+     - The specification has no parked mode; the bootstrapped gates are refreshed every cycle.
+     - Not run: the pump always clocks.
+   * - B18
+     - More devices make each pump run slower.
+     - low
+     - Only the nodes that the measurement needs are saved.
+     - Pump bench, slow_cold, 0.55 V: extracted core 0.042 V, no start (missed, listed); schematic core 1.921 V in 19.9 us (build/review_final/pump_schematic_slow_cold_0v55).8

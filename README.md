@@ -7,66 +7,100 @@ and it uses only low-threshold 1.8 V devices (nfet_01v8_lvt, pfet_01v8_lvt) and
 cap_mim_m3_1 capacitors.
 
 ```
- clk ─1k─> lepvo_clkgen ─ph1─> lepvo_drv1 ─clk1──────┬──────────────┬──────────── C6 (n6)
-          (NOR latch)    │        │ │                 │              │
-                         │        │ └─early─> lepvo_drv4 ─clk4──────────────────── C4 (n4: MO gate)
-                         │        └─kill─> lepvo_kill ─clk5 (kills MS2)
-                         └─ph2─> lepvo_drv2 ─clk2──────┼──C2──────────┼─────────── C5 (n5: MP3 source)
-                                  └─kill─> lepvo_kill ─clk3 (kills MS1, MS3)
-                                                      C1             C3
+ clk ─1k─> lepvo_clkgen ─ph1─> lepvo_drv1 ─pu1 (clk1 PMOS gate, to -0.8 Vin)──> lepvo_fin1 ─clk1─ C1, C3, C6
+          (NOR latch)    │        │       ─pd2 (clk2 NMOS gate, to 1.8 Vin)──> lepvo_fin2 ─clk2─ C2, C5
+                         │        └─kill─> lepvo_kill ─ka1─> lepvo_killfin ─clk3 (kills MS1, MS3)
+                         └─ph2─> lepvo_drv2 ─pu2 (clk2 PMOS gate)────────────> lepvo_fin2
+                                  │       ─pd1 (clk1 NMOS gate)────────────> lepvo_fin1
+                                  ├─kill─> lepvo_kill ─ka2─> lepvo_killfin ─clk5 (kills MS2)
+                                  └─early2─> lepvo_drv4 (NAND with clk1) ─clk4─ C4 (n4: MO's gate)
            vin ──> stage 1 ──n1──> stage 2 ──n2──> stage 3 ──n3──> lepvo_output ──> out
                                                             <── n5 ──   (MO, Cout)     20 pF + 5 uA
- lepvo_core = drivers + three stages + output stage + all capacitors
+ lepvo_core (drawn) = final clock stages (lepvo_fin1, lepvo_fin2), kill final stages, lepvo_drv4,
+                      three stages, output stage and every capacitor
+ outside it (schematic) = lepvo_clkgen, the pre-drivers lepvo_drv1, lepvo_drv2 and lepvo_kill
 ```
 
-Each stage (lepvo_stage) holds a Dickson diode MD, the charge-transfer switch MS, and the MN/MP
-pair that drives MS's gate. MN and MP take their gates from a copy of the stage's node that a
-kill clock lifts one driver stage before the transfer phase ends, so MS is off before the
-stage below moves. The stage NMOS sit in p-wells held at the lower of their two nodes, over
-deep n-wells on vin (stage 1) and out (stages 2 and 3).
+Each clock's final PMOS and NMOS have their own gates, each pushed beyond the rails by a
+bootstrap capacitor in a pre-driver, so every final device has about 2 Vin of gate drive, and
+the clock generator's dead time is their break-before-make. Each stage (lepvo_stage) holds a
+Dickson diode MD, the charge-transfer switch MS, and the MN/MP pair that drives MS's gate. MN
+and MP take their gates from a copy of the stage's prev node that a kill clock lifts one driver
+stage before the transfer phase ends, so MS is off before the stage below moves. The stage NMOS
+sit in p-wells held at the lower of their two nodes, over deep n-wells on vin (stage 1) and out
+(stages 2 and 3).
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet), measured by the pump and
-stress benches in the run of .ci/run on a clean clone of commit 9df8c1a (signoff run,
-SIGNOFF OPEN), read from its report. An earlier run on 409ae30 gave the same figures. The specification's limits are in
-signoff/lepvo.limits.toml, and a figure that misses its limit is listed in signoff/pending.
+Every figure below is from the extracted core: lepvo_core drawn by layout/lepvo_core.py and
+extracted by signoff (wiring capacitance), with the clock generator, the pre-drivers and the kill
+pre-drivers as schematics around it. The whole-pump figures are from `signoff run
+signoff/lepvo.toml` on commit 1f828e8 (SIGNOFF OPEN), read from its report; the core-alone row
+from `signoff run signoff/lepvo_core.toml` on the same commit (SIGNOFF PASS: DRC clean, LVS
+matched). signoff's table says "on the schematic" for the whole-pump rows because the cells around
+the core have no layout; the core in them is the extracted one. The specification's limits are in
+signoff/lepvo.limits.toml and signoff/lepvo_core.limits.toml, and a figure that misses its limit is
+listed in signoff/pending.
 
 | figure | tt, 27 C | slow_cold, ss, 0 C | fast_hot, ff, 70 C | limit |
 |---|---|---|---|---|
-| output at 0.6 V, 5 uA | 2.238 V | | | at least 2.0 V |
-| output at 0.55 V, 5 uA | 2.019 V | 0.027 V (missed) | 1.996 V | at least 1.6 V |
-| output at the corner's supply, 5 uA | 2.238 V | 0.027 V (missed) | 2.784 V | at least 1.6 V |
-| start-up at 0.55 V | 10.0 us | not reached (missed) | 6.14 us | at most 20 us |
-| start-up at 0.5 V (stretch) | not reached | not reached | 8.37 us | at most 20 us |
-| ripple at the corner's supply | 13.8 mV | 4.4 mV | 21.1 mV | at most 30 mV |
-| efficiency at 0.6 V | 46.9 % | | | at least 40 % |
-| input current at 0.6 V | 39.7 uA | | | at most 80 uA |
-| unloaded output at 0.75 V | 2.930 V | 2.939 V | 2.886 V | at most 3.0 V |
-| largest terminal voltage at 0.75 V | 1.558 V | 1.540 V | 1.538 V | at most 1.95 V |
-| largest forward body bias at 0.75 V | 0.699 V (missed) | 0.723 V (missed) | 0.705 V (missed) | at most 0.3 V |
+| output at 0.6 V, 5 uA | 2.236 V | | | at least 2.0 V |
+| output at 0.55 V, 5 uA | 2.036 V | 0.042 V (missed) | 1.972 V | at least 1.6 V |
+| output at the corner's supply, 5 uA | 2.236 V | 0.042 V (missed) | 2.762 V | at least 1.6 V |
+| start-up at 0.55 V | 9.0 us | not reached (missed) | 6.9 us | at most 20 us |
+| start-up at 0.55 V, 10 mismatch seeds | | none starts (missed) | | at most 20 us |
+| start-up at 0.5 V (stretch) | 24.1 us (missed) | not reached (missed) | 9.6 us | at most 20 us |
+| ripple at the corner's supply | 14.7 mV | 6.2 mV (not started) | 25.2 mV | at most 30 mV |
+| efficiency at 0.6 V | 41.9 % | | | at least 40 % |
+| input current at 0.6 V | 44.5 uA | | | at most 80 uA |
+| unloaded output at 0.75 V | 2.910 V | 2.913 V | 2.854 V | at most 3.0 V |
+| largest terminal voltage at 0.75 V | 1.590 V | 1.595 V | 1.530 V | at most 1.95 V |
+| largest forward body bias at 0.75 V | 0.328 V (missed) | 0.376 V (missed) | 0.333 V (missed) | at most 0.3 V |
+| output after the supply steps from 0.75 V to 0.55 V (the project's own row) | | 1.818 V | | at least 1.6 V |
+| the core alone at 0.55 V, pre-drivers' typical edges (core bench) | 2.015 V | 1.819 V | 1.970 V | at least 1.6 V |
 
-At slow_cold the loaded pump rests in a low state near 0 V: there the lvt NMOS needs nearly
-the whole supply of gate drive to pass the sink's current, so no stage gains voltage. The
-forward body bias peaks while the pump starts from 0 V. The design notes give the analysis and
-the attempts; both stay open.
+The drawn core is 581.21 um by 191.25 um, 111,155 um2 (make layout), with doc/layout.png.
+
+At slow_cold the whole pump with the extracted core does not start at 0.55 V: it rests in a low
+state where every node swings with its clock and about 3 uA reaches the load. The lowest supply
+at which slow_cold meets its rows is 0.57 V (2.071 V with a 19.5 us start-up, inside the 20 us
+limit by 0.5 us), and 0.58 V gives 2.127 V in 14.3 us; 0.56 V is still rising through 0.82 V at
+30 us (pump bench, slow_cold, extracted core, signoff sim into build/lowest/). With the core's
+schematic in place of its extraction, slow_cold at 0.55 V gives 1.93 V in 19.5 us. The design
+notes give the analysis and the attempts (the kill clocks' timing at slow_cold and MN1's turn-off);
+the slow_cold rows and the forward body bias stay open.
+
+`make corners VIN=0.55` on commit 1f828e8 (build/corners/): tt 2.036 V in 9.0 us, fast_hot
+1.972 V in 6.9 us, slow_cold 0.042 V (not started); the 10 seeds at slow_cold give 0.030 to
+0.396 V and none starts within 30 us. At fast_hot and 0.55 V the ripple is 34.3 mV, over the
+30 mV that the ripple row holds at each corner's own supply (25.2 mV at 0.75 V); it is listed
+with the crossings.
 
 ## Use
 
-You need ngspice, Python 3 with numpy and pytest, and signoff, the project's sign-off command,
-on the path. Run these from the project's root:
+The project needs ngspice, the SKY130 kit under PDK_ROOT, and signoff, the project's sign-off
+command (`signoff help`), on the path; signoff's last line is its verdict, and only SIGNOFF PASS
+is signed off. Each target installs the Python packages that it needs where they are missing
+(numpy and pytest for python3, KLayout's module for the Python that draws the layout:
+$PYTHON_EXE where it is set, else python3). Run these from the project's root:
 
 | command | what it does |
 |---|---|
-| `make typ` | runs the pump for 30 us at tt and 0.6 V and prints its figures |
+| `make typ` | draws the core, then runs the pump for 30 us at tt and 0.6 V with the extracted core and prints its figures |
 | `make corners VIN=0.55` | runs the pump at every corner, then at 10 mismatch seeds at slow_cold |
-| `make check` | runs the measurement tests, then `signoff run` on every configuration in signoff/ |
+| `make block BENCH=stage CORNER=slow_cold VIN=0.55` | runs one block bench (clock, stage or output) at one corner on the schematic |
+| `make crossings` | runs each block bench at the crossings of the specification's ranges (signoff/crossings/), outside CI |
+| `make layout` | draws the core into build/gds/lepvo_core.gds; `make layout-png` redraws doc/layout.png |
+| `make pex` | DRC, LVS and extraction of the core, and its own bench at every corner (signoff/lepvo_core.toml) |
+| `make check` | runs the measurement tests, draws the core, then `signoff run` on every configuration in signoff/ |
 
 `make check` is the test command that CI runs (.ci/run installs what it needs first). It
 passes when signoff ends with SIGNOFF PASS, or with SIGNOFF OPEN, which means that every
-check that failed is listed in signoff/pending. Only SIGNOFF PASS is signed off, and the
-design is not signed off yet. One 30 us pump run takes about 17 s of CPU time on one thread,
-and the whole of .ci/run took 2 minutes (10 minutes of CPU) on 8 cores.
+check that failed is listed in signoff/pending. Only SIGNOFF PASS is signed off: the core's
+configuration passes, and the whole pump's is open, so the design is not signed off yet. One
+30 us pump run with the extracted core takes about 26 s of CPU time on one thread; the two
+signoff runs of `make check` took 3 minutes for the core and 2 minutes 44 s (15 minutes of CPU)
+for the pump on 8 cores.
 
 ## Documents
 
