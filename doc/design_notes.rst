@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix. Figures name the bench and
-corner that showed them; all are from schematic simulation.
+corner that showed them. Up to the entry Stage bench against the pump bench they are from the
+schematic; from Slips in the first drawing of the core on, each names its core: the schematic core
+or the drawn core extracted.
 
 Clock generator latch too slow at slow_cold
 -------------------------------------------
