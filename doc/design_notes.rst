@@ -252,7 +252,7 @@ either, so it was not kept.
 Faster fall of a forward biased MPH
 -----------------------------------
 With the stronger MHn, a fell before MNH had pulled pd down, so x dropped below pd and MPH's drain
-junction to its n-well on x reached 0.39 V (stress bench, slow_cold, 0.75 V), with MHn and MNH both
+junction to its n-well on x reached 0.39 V (stress bench, slow_cold, 0.75 V, extracted core), with MHn and MNH both
 8 um. MHn is now 6 um, under MNH's 8 um, so pd falls first.
 
 Reset switches of the bootstraps forward biased at start-up
@@ -260,13 +260,13 @@ Reset switches of the bootstraps forward biased at start-up
 While the supply rose, the pre-driver chain swung only part of the way at slow_cold, x and xb
 followed a and i5 instead of vin, and the first full fall of a put x 0.46 V below vin: MRX and
 MRXB (p-wells on vin) reached 0.52 to 0.58 V of forward bias, MRY and MRYB (n-wells on vss) 0.44 to
-0.53 V (stress bench, slow_cold, 0.75 V). Each reset switch now has its own well at the lower (p-well)
+0.53 V (stress bench, slow_cold, 0.75 V, extracted core). Each reset switch now has its own well at the lower (p-well)
 or higher (n-well) of its node and the rail. A select pair gated by the node and by its complement
 was enough without well capacitance (0.28 V), but with the wells' estimated capacitance it left
 0.34 to 0.43 V: at the first full edges the node and its complement fell together, so the device
 gated by the complement was off. A third device gated by the rail now pulls each well after its node
 (4 um; 8 um on lepvo_drv2's x, whose boost is the largest), and the pre-drivers' worst forward bias
-is 0.298 V (stress bench, slow_cold, 0.75 V). Off the rails, the reset switches lost the forward
+is 0.298 V (stress bench, slow_cold, 0.75 V, extracted core). Off the rails, the reset switches lost the forward
 body bias that had lowered their thresholds, and the schematic pump at slow_cold, 0.55 V started in
 20.5 us instead of 17.1 us. MRX and MRY are now twice as wide, with CXB and CYB of 0.15 pF: 19.3 us
 (pump bench, schematic core) and 42.6 % at tt (pump bench, extracted core).
