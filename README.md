@@ -59,7 +59,8 @@ listed in signoff/pending.
 | output after the supply steps from 0.75 V to 0.55 V (the project's own row) | | 1.818 V | | at least 1.6 V |
 | the core alone at 0.55 V, pre-drivers' typical edges (core bench) | 2.015 V | 1.819 V | 1.970 V | at least 1.6 V |
 
-The drawn core is 581.21 um by 191.25 um, 111,155 um2 (make layout), with doc/layout.png.
+The drawn core is 581.21 um by 191.25 um, 111,155 um2 (make layout); doc/layout.png is its picture,
+written by `make layout-png` from the same script.
 
 At slow_cold the whole pump with the extracted core does not start at 0.55 V: it rests in a low
 state where every node swings with its clock and about 3 uA reaches the load. The lowest supply
