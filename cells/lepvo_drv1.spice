@@ -15,7 +15,7 @@ XM1n i1 in vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.2 nf=1 ad=0.348 as=0.34
 XM1p i1 in vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.6 um: about Wn/2 (PMOS about twice as strong per um at slow_cold)
 XM2n kill i1 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: drives i3, early and the kill buffer
 XM2p kill i1 vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: about Wn/2
-XM3n i3 kill vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: delay stage, so the kill tap leads the bootstraps by two stages
+XM3n i3 kill vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: delay stage, so the kill tap is two stages ahead of the bootstraps
 XM3p i3 kill vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: about Wn/2
 XM4an i4 i3 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: delay stage, about 2x stage 3
 XM4ap i4 i3 vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: about Wn/2

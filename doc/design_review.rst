@@ -126,7 +126,7 @@ Review of the changes
      - With one driver stage of kill advance, MN may not pull g down before prev starts to fall.
      - medium
      - The one-stage advance is kept. Three stages of advance returned no charge at tt but took about 45 ns of the 65 ns clock window at slow_cold.
-     - Clock bench: clk3 and clk5 lead the clocks that they guard by 12.1 and 17.6 ns at slow_cold and 1.0 and 1.3 ns at fast_hot, 0.75 V, but release 43 and 47 ns before the other clock has fallen at slow_cold; the returned charge is in R3, listed.
+     - Clock bench: clk3 and clk5 rise 12.1 and 17.6 ns ahead of the clocks that they guard at slow_cold and 1.0 and 1.3 ns at fast_hot, 0.75 V, but release 43 and 47 ns before the other clock has fallen at slow_cold; the returned charge is in R3, listed.
    * - C3
      - Stage 1's deep n-well select PMOS on vin is forward biased when vin steps up at t = 0.
      - medium
