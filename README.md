@@ -100,7 +100,7 @@ passes when signoff ends with SIGNOFF PASS, or with SIGNOFF OPEN, which means th
 check that failed is listed in signoff/pending. Only SIGNOFF PASS is signed off: the core's
 configuration passes, and the whole pump's is open, so the design is not signed off yet. One
 30 us pump run with the extracted core takes about 26 s of CPU time on one thread. The whole of
-.ci/run on a clean clone of commit 807a87e with an empty HOME took 3 minutes 19 s (16 minutes of
+.ci/run on a clean clone of commit 4740241 with an empty HOME took 3 minutes 25 s (16 minutes of
 CPU) on 8 cores and ended with SIGNOFF OPEN for the pump and SIGNOFF PASS for the core; its
 figures are those of the table above.
 
