@@ -1,7 +1,7 @@
 Lepvo pump, loaded, from 0 V
 .include ../cells/lepvo.spice
 
-.param vdd=0.6
+.param vdd=0.6 iload=5u
 
 * supply and clock
 * The supply rises from 0 V in 1 us, with every other node at 0 V, and the clock swings to the
@@ -14,7 +14,7 @@ rclk clkx clk 1k
 * pump and sensor load
 xdut clk out vin 0 lepvo
 csensor out 0 20p
-bsink out 0 i = 5u*tanh(v(out)/0.1)
+bsink out 0 i = {iload}*tanh(v(out)/0.1)
 
 .control
 set num_threads=1
