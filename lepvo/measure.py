@@ -82,6 +82,25 @@ def pump_figures(time, vout, vin, iin_source, window=WINDOW, period=PERIOD):
     return figures
 
 
+def ripple_spectrum(time, vout, window=WINDOW, period=PERIOD, harmonics=10, points_per_period=200):
+    """Amplitude of the output's clock line and the rms of its first harmonics, over whole periods.
+
+    The run's uneven steps are resampled onto an even grid before the transform."""
+    time = _checked_time(np.asarray(time, float), window)
+    vout = np.asarray(vout, float)
+    if time.size != vout.size:
+        raise WaveformError("vectors of different lengths")
+    periods = int(round((window[1] - window[0]) / period))
+    if periods < 2:
+        raise WaveformError(f"a window of {window[1] - window[0]:.3g} s holds fewer than two periods")
+    count = periods * points_per_period
+    grid = window[0] + np.arange(count) * (period / points_per_period)
+    values = np.interp(grid, time, vout)
+    spectrum = np.fft.rfft(values - values.mean()) / count
+    lines = [2 * abs(spectrum[k * periods]) for k in range(1, harmonics + 1) if k * periods < spectrum.size]
+    return {"fundamental_mv": float(lines[0]) * 1e3, "rms_mv": math.sqrt(sum(a * a / 2 for a in lines)) * 1e3}
+
+
 def startup(time, vout, vout_v, supply):
     """Time to 90% of the run's own output, or the run's length where the output settles below the floor."""
     if vout_v < START_FLOOR_VIN * supply:
