@@ -88,5 +88,19 @@ layout-png: layout
 pex: layout pydeps
 	$(SIGNOFF) run signoff/lepvo_core.toml
 
-model yield compare datasheet:
+# the pump with the PMOS output switch and with an NMOS diode in its place, at typical, on the core's
+# schematic and on its extracted layout; each prints both pumps' loss against (N+1) Vin
+compare: pydeps layout
+	@mkdir -p build/compare; set -e -o pipefail; for view in schematic extracted; do \
+		flag=$$([ $$view = schematic ] && echo --schematic || true); \
+		echo "== compare, $$view core"; \
+		$(SIGNOFF) sim $(CONFIG) compare --corner tt --at vdd=0.6 --samples 0 $$flag --out build/compare/$$view \
+			2>&1 | tee build/compare/$$view.log; \
+	done; \
+	for view in schematic extracted; do \
+		echo "== compare at tt, 0.6 V, 5 uA, $$view core (build/compare/$$view)"; \
+		grep -E '^ *(pmos|nmos|loss)_[a-z_]+ = ' build/compare/$$view/spec/compare/*/run.log; \
+	done
+
+model yield datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
