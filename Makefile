@@ -99,7 +99,7 @@ compare: pydeps layout
 	done; \
 	for view in schematic extracted; do \
 		echo "== compare at tt, 0.6 V, 5 uA, $$view core (build/compare/$$view)"; \
-		grep -E '^ *(pmos|nmos|loss)_[a-z_]+ = ' build/compare/$$view/spec/compare/*/run.log; \
+		grep -E '^ *(pmos|nmos|loss)_[a-z_]+ = ' build/compare/$$view/spec/compare/*/command.log; \
 	done
 
 model yield datasheet:

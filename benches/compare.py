@@ -5,6 +5,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -13,6 +15,11 @@ from lepvo.deck import DeckError  # noqa: E402
 from lepvo.rawfile import WaveformError  # noqa: E402
 
 STAGES = 3
+# Run to 50 us and measure over the last 5 us, past the pump bench's 30 us: with the extracted core the
+# NMOS diode's output was still rising by 34 mV/us at 30 us, and settled by 40 us.
+STOP = 50e-6
+WINDOW = (45e-6, 50e-6)
+SETTLED_MV_PER_US = 1.0
 PMOS_CELL = ROOT / "cells" / "lepvo_output.spice"
 NMOS_CELL = ROOT / "cells" / "lepvo_output_nmos.spice"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
@@ -157,15 +164,32 @@ def loss(vin, vout, stages=STAGES):
     return (stages + 1) * vin - vout
 
 
+def mean(time, values, start, stop):
+    grid = np.linspace(start, stop, int(round((stop - start) / 0.1e-9)) + 1)
+    return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))
+
+
+def drift(time, vout, window=WINDOW, period=measure.PERIOD):
+    """The output's change over a window in mV/us, between the means of its first and last whole
+    clock periods of a half window each, so that the ripple does not count."""
+    span = int((window[1] - window[0]) / period / 2 + 1e-9) * period
+    if span <= 0:
+        raise WaveformError("the window holds no whole clock period")
+    change = mean(time, vout, window[1] - span, window[1]) - mean(time, vout, window[0], window[0] + span)
+    return change * 1e3 / ((window[1] - window[0] - span) * 1e6)
+
+
 def run_pump(signoff, name, netlist_text):
-    text = deck.pump_deck(signoff, signoff.vdd, netlist_text=netlist_text, raw=f"{name}.raw")
+    text = deck.pump_deck(signoff, signoff.vdd, netlist_text=netlist_text, tstop=STOP, raw=f"{name}.raw")
     deck.run(text, signoff.folder, name)
     waves = rawfile.read(signoff.folder / f"{name}.raw")
     missing = [vector for vector in ("time", "v(out)", "v(vin)") if vector not in waves]
     supply = waves.get("i(vin)", waves.get("vin#branch"))
     if missing or supply is None:
         raise WaveformError(f"{name}.raw lacks {' '.join(missing) or 'i(vin)'}")
-    return measure.pump_figures(waves["time"], waves["v(out)"], waves["v(vin)"], supply)
+    figures = measure.pump_figures(waves["time"], waves["v(out)"], waves["v(vin)"], supply, window=WINDOW)
+    figures["drift_mv_per_us"] = drift(waves["time"], waves["v(out)"])
+    return figures
 
 
 def main():
@@ -191,7 +215,8 @@ def main():
         figures = {name: future.result() for name, future in runs.items()}
 
     # print each pump's loss against (N+1) Vin
-    print(f"loss against (N+1) Vin, for {STAGES} stages {(STAGES + 1) * signoff.vdd:.4g} V")
+    print(f"loss against (N+1) Vin, for {STAGES} stages {(STAGES + 1) * signoff.vdd:.4g} V; figures over "
+          f"{WINDOW[0] * 1e6:g} to {WINDOW[1] * 1e6:g} us")
     for name, found in figures.items():
         if not found["started"]:
             print(f"{name}: the output settles at {found['vout_v']:.3f} V, below {measure.START_FLOOR_VIN} times "
@@ -200,6 +225,10 @@ def main():
         print(f"{name}_loss_v = {loss(signoff.vdd, found['vout_v']):.6g}")
         print(f"{name}_ripple_mv = {found['ripple_mv']:.6g}")
         print(f"{name}_efficiency_pct = {found['efficiency_pct']:.6g}")
+        print(f"{name}_drift_mv_per_us = {found['drift_mv_per_us']:.6g}")
+        if abs(found["drift_mv_per_us"]) > SETTLED_MV_PER_US:
+            print(f"{name}: the output still moves by more than {SETTLED_MV_PER_US:g} mV/us over "
+                  f"{WINDOW[0] * 1e6:g} to {WINDOW[1] * 1e6:g} us, so its figures are not settled")
     difference = loss(signoff.vdd, figures["nmos"]["vout_v"]) - loss(signoff.vdd, figures["pmos"]["vout_v"])
     print(f"loss_difference_v = {difference:.6g}")
     return 0
