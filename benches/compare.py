@@ -225,6 +225,7 @@ def main():
         print(f"{name}_loss_v = {loss(signoff.vdd, found['vout_v']):.6g}")
         print(f"{name}_ripple_mv = {found['ripple_mv']:.6g}")
         print(f"{name}_efficiency_pct = {found['efficiency_pct']:.6g}")
+        print(f"{name}_iin_ua = {found['iin_ua']:.6g}")
         print(f"{name}_drift_mv_per_us = {found['drift_mv_per_us']:.6g}")
         if abs(found["drift_mv_per_us"]) > SETTLED_MV_PER_US:
             print(f"{name}: the output still moves by more than {SETTLED_MV_PER_US:g} mV/us over "
