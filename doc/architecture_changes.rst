@@ -155,3 +155,39 @@ Cost: eight more devices a pre-driver and three a stage, and start-up time: the 
 been lowering the lvt thresholds, and the schematic core's slow_cold start-up went from 17.9 us to
 19.5 us (pump bench, slow_cold, 0.55 V); tt efficiency with the extracted core went from 43.3 % to
 41.9 %. MO is 88 um (was 80) to win back part of the start-up.
+
+The PMOS output switch against an NMOS diode
+---------------------------------------------
+
+The published design (An Improved Highly Efficient Low Input Voltage Charge Pump Circuit) puts a
+PMOS switch at the output of the dynamic CTS pump, with its gate kicked by a clock, in place of the
+diode-connected NMOS. Its output is then equation (7) of section 2.2, which has no threshold term,
+against equation (6) of section 1, which loses one Vth at the output.
+
+make compare checks this on Lepvo. It runs the pump twice at tt, 0.6 V and 5 uA: once as drawn,
+and once with lepvo_output_nmos, where MO is a diode-connected nfet_01v8_lvt of MO's W, L and fingers
+(88 um, 0.35 um, 8) from n3 to out, in a p-well on out. Nothing else changes, so n4's circuit stays
+and drives no gate. On the extracted core the NMOS pump is the PMOS core's extraction with MO's eight
+pfet devices replaced by nfet diodes of the same W and L, so it keeps MO's wiring capacitance and
+its own p-well is not drawn. Both pumps run to 50 us and are measured over 45 to 50 us, where each
+output moves by less than 0.03 mV/us.
+
+=========  ======  ==========  ========  ==========  ===========
+core       switch  output (V)  loss (V)  efficiency  ripple (mV)
+=========  ======  ==========  ========  ==========  ===========
+schematic  PMOS    2.256       0.144     50.5 %      15.1
+schematic  NMOS    1.825       0.575     42.5 %      11.8
+extracted  PMOS    2.236       0.164     42.0 %      14.9
+extracted  NMOS    1.782       0.618     34.5 %      12.7
+=========  ======  ==========  ========  ==========  ===========
+
+The loss is (N+1)Vin less the output, against 2.4 V. The figures are from make compare on commit
+9cd4ff9 (compare bench, signoff sim, run folders build/compare/schematic and build/compare/extracted).
+
+The NMOS diode loses 0.431 V more than the PMOS switch with the schematic core and 0.454 V more with
+the extracted core. That is one threshold drop of the diode, as equation (6) against (7) predicts:
+an operating point of the same diode alone at tt, 27 C gives 0.413 V at 5 uA and 0.469 V at 20 uA.
+The PMOS switch thus removes the output's threshold drop. What the PMOS pump still loses (0.144 V
+schematic, 0.164 V extracted) is the load and parasitic terms that both equations share. The input
+current is about the same with either switch (37.2 against 35.8 uA schematic, 44.4 against 43.0 uA
+extracted), so the lower output costs the NMOS pump 7.5 to 8 points of efficiency.

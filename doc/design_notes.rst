@@ -344,3 +344,11 @@ pre-drivers' own wells took it from 17.1 to 19.3 us, MP's n-well 0.2 us more, a 
 n-well gated by n4 to 22 us, and one set of tighter selects stopped the pump (0.077 V) (pump bench,
 slow_cold, 0.55 V, schematic core). MO of 88 um instead of 80 um won back part of it. The forward
 body bias had been lowering the lvt thresholds while the pump started.
+
+NMOS output diode not settled at 30 us
+--------------------------------------
+The first compare runs measured both pumps over the pump bench's window, 25 to 30 us. With the
+extracted core the NMOS pump's output was still rising by about 34 mV/us at 30 us and read 1.648 V.
+Run to 80 us, the same deck settled at 1.781 V by 40 us (tt, 0.6 V). The compare bench now runs to
+50 us, measures over 45 to 50 us and prints each output's drift over that window. The schematic
+NMOS pump and both PMOS pumps had settled by 25 us.
