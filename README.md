@@ -91,6 +91,7 @@ $PYTHON_EXE where it is set, else python3). Run these from the project's root:
 | `make corners VIN=0.55` | runs the pump at every corner, then at 10 mismatch seeds at slow_cold |
 | `make block BENCH=stage CORNER=slow_cold VIN=0.55` | runs one block bench (clock, stage or output) at one corner on the schematic |
 | `make crossings` | runs each block bench at the crossings of the specification's ranges (signoff/crossings/), outside CI |
+| `make compare` | runs the pump with the PMOS output switch and with an NMOS diode in its place (cells/lepvo_output_nmos.spice) at tt and 0.6 V, on the core's schematic and extracted, into build/compare/, and prints both pumps' loss against (N+1)Vin |
 | `make layout` | draws the core into build/gds/lepvo_core.gds; `make layout-png` redraws doc/layout.png |
 | `make pex` | DRC, LVS and extraction of the core, and its own bench at every corner (signoff/lepvo_core.toml) |
 | `make check` | runs the measurement tests, draws the core, then `signoff run` on every configuration in signoff/ |
