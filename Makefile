@@ -102,5 +102,15 @@ compare: pydeps layout
 		grep -E '^ *(pmos|nmos|loss)_[a-z_]+ = ' build/compare/$$view/spec/compare/*/command.log; \
 	done
 
-model yield datasheet:
+# the model against the transistor pump at every corner, 0.6 V and 5 uA: block benches give its
+# parameters, and the whole pump runs beside it with the extracted core (bench model)
+model: pydeps layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow_cold,fast_hot --at vdd=0.6 --samples 0 -j 3 --out build/model
+
+# the model's mismatch Monte Carlo at every corner (10,000 draws, fixed seed): make yield VIN=0.5
+yield: VIN := 0.5
+yield: pydeps layout
+	$(SIGNOFF) sim $(CONFIG) yield --corner tt,slow_cold,fast_hot --at vdd=$(VIN) --samples 0 -j 3 --out build/yield
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -6,21 +6,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lepvo import blocks, deck, measure, model, rawfile  # noqa: E402
-from lepvo.fit import FREQUENCY, LOAD, parameters  # noqa: E402
+from lepvo import blocks, deck, model, rawfile  # noqa: E402
+from lepvo.fit import FREQUENCY, LOAD, parameters, transistor_pump  # noqa: E402
 
 MODEL_VDD = 0.6
-
-
-def transistor_pump(signoff, folder, vdd):
-    """The whole pump in transistors, with the core as signoff gives it, at vdd and 5 uA, and the
-    spectrum of its output's ripple."""
-    print(f"model: transistor pump at {signoff.corner}, {vdd:.3g} V", flush=True)
-    deck.run(deck.pump_deck(signoff, vdd, LOAD), folder, "pump")
-    waves = rawfile.read(Path(folder) / "pump.raw")
-    time = waves["time"]
-    figures = measure.pump_figures(time, waves["v(out)"], waves["v(vin)"], waves["i(vin)"])
-    return figures, measure.ripple_spectrum(time, waves["v(out)"])
 
 
 def noise(signoff, folder, pump, drive):

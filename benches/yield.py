@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from lepvo import blocks, deck, model, rawfile  # noqa: E402
-from lepvo.fit import parameters  # noqa: E402
+from lepvo.fit import parameters, transistor_pump  # noqa: E402
 
 DRAWS = 10000
 SEED = 20261225
@@ -46,10 +46,15 @@ def main():
               "vout_lowest_v": float(np.min(outputs)),
               "ms_sigma_vth_mv": ms.sigma * 1e3, "mo_sigma_vth_mv": mo.sigma * 1e3,
               "c_sigma_pct": sigma_c * 100}
+    transistors, _ = transistor_pump(signoff, folder, vdd)
+    started = transistors.pop("started")
+    result["transistor_vout_v"] = transistors["vout_v"]
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
-    print(f"yield: the model's steady output, every draw pumping; start-up is the pump bench's rows "
-          f"(the model does not judge whether the pump starts)")
+    print("yield: the model gives the steady output of a pump that runs on clocks of its typical timing; "
+          "it does not judge start-up or the drivers' timing at the corner. The transistor pump at the same "
+          f"supply and 5 uA, extracted core, gives {transistors['vout_v']:.3f} V"
+          + ("" if started else ", and did not start"))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 """The pump model's parameters, from the block benches at the corner"""
 
-from lepvo import blocks, model
+from pathlib import Path
+
+from lepvo import blocks, deck, measure, model, rawfile
 
 FREQUENCY = 5e6
 LOAD = 5e-6
@@ -36,3 +38,14 @@ def parameters(signoff, folder, vdd):
         figures[f"cs{k}_pf"] = stage.cs * 1e12
         figures[f"q{k}_fc"] = stage.q * 1e15
     return pump, figures
+
+
+def transistor_pump(signoff, folder, vdd):
+    """The whole pump in transistors, with the core as signoff gives it, at vdd and 5 uA, and the
+    spectrum of its output's ripple."""
+    print(f"model: transistor pump at {signoff.corner}, {vdd:.3g} V", flush=True)
+    deck.run(deck.pump_deck(signoff, vdd, LOAD), folder, "pump")
+    waves = rawfile.read(Path(folder) / "pump.raw")
+    time = waves["time"]
+    figures = measure.pump_figures(time, waves["v(out)"], waves["v(vin)"], waves["i(vin)"])
+    return figures, measure.ripple_spectrum(time, waves["v(out)"])
