@@ -37,6 +37,7 @@ def main():
                                                    LOAD, FREQUENCY),
                     "transistor_vout_v": transistors["vout_v"],
                     "transistor_ripple_mv": transistors["ripple_mv"],
+                    "transistor_drift_mv_per_us": transistors["drift_mv_per_us"],
                     "error_mv": abs(predicted - transistors["vout_v"]) * 1e3,
                     "noise_estimate_uv": noise_uv,
                     "ripple_line_estimate_mv": spectrum["fundamental_mv"],

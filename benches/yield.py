@@ -16,6 +16,8 @@ DRAWS = 10000
 SEED = 20261225
 FLOOR = 1.4
 INSTANCES = 100
+# the pump starts slowly at 0.5 V (24 us to 90 % at tt), so its check runs past the pump bench's 30 us
+TRANSISTOR_STOP = 60e-6
 
 
 def spreads(signoff, folder, vdd, mo_drive):
@@ -46,15 +48,16 @@ def main():
               "vout_lowest_v": float(np.min(outputs)),
               "ms_sigma_vth_mv": ms.sigma * 1e3, "mo_sigma_vth_mv": mo.sigma * 1e3,
               "c_sigma_pct": sigma_c * 100}
-    transistors, _ = transistor_pump(signoff, folder, vdd)
+    transistors, _ = transistor_pump(signoff, folder, vdd, stop=TRANSISTOR_STOP)
     started = transistors.pop("started")
     result["transistor_vout_v"] = transistors["vout_v"]
+    result["transistor_drift_mv_per_us"] = transistors["drift_mv_per_us"]
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     print("yield: the model gives the steady output of a pump that runs on clocks of its typical timing; "
           "it does not judge start-up or the drivers' timing at the corner. The transistor pump at the same "
-          f"supply and 5 uA, extracted core, gives {transistors['vout_v']:.3f} V"
-          + ("" if started else ", and did not start"))
+          f"supply and 5 uA, extracted core, gives {transistors['vout_v']:.3f} V over {TRANSISTOR_STOP * 1e6 - 5:.3g} "
+          f"to {TRANSISTOR_STOP * 1e6:.3g} us" + ("" if started else ", and did not start"))
 
 
 if __name__ == "__main__":

@@ -352,3 +352,30 @@ extracted core the NMOS pump's output was still rising by about 34 mV/us at 30 u
 Run to 80 us, the same deck settled at 1.781 V by 40 us (tt, 0.6 V). The compare bench now runs to
 50 us, measures over 45 to 50 us and prints each output's drift over that window. The schematic
 NMOS pump and both PMOS pumps had settled by 25 us.
+
+Equation (7) alone sits 56 to 103 mV above the pump
+---------------------------------------------------
+With C and Cs from the extracted core (31.7 pF and 0.20 to 0.29 pF a node at tt), equation (7) of
+the published design gives 2.292 V at tt, 2.303 V at slow_cold and 2.276 V at fast_hot, against
+2.236 V, 2.231 V and 2.174 V from the transistor pump (0.6 V, 5 uA, extracted core). The node
+levels of the pump show the cause: each node loses charge each cycle besides the load's 1 pC,
+0.37 pC (n1), 0.81 pC (n2) and 0.63 pC (n3) at tt and up to 1.73 pC (n3) at fast_hot, returned
+in the dead times and spent on the switches' gates and wells. The model now takes each node's loss
+from the core on ideal clocks with no load, where it is the kick that the node did not keep, and
+agrees with the pump within 12.0 mV (tt), 12.8 mV (slow_cold) and 30.0 mV (fast_hot) (model
+bench, signoff sim at 0.6 V, extracted core). The loss is also input charge that does not reach
+the load, so it costs efficiency as well as output.
+
+Capacitance probe with the nets at their working levels
+-------------------------------------------------------
+The first small-signal probe of the core held each net at its mean working level (n1 at 1.5 Vin,
+n2 at 2.5 Vin and so on). Switches and floating gates then conducted, and n1 showed -1.2 pF to n2.
+The probe now holds every net at one level, so that no MOS conducts, and each node's total less its
+capacitance to its own clock is its Cs (0.20, 0.29 and 0.26 pF at tt, extracted core).
+
+The core on ideal clocks settles slowly
+---------------------------------------
+Started from rough levels, the loaded core on ideal clocks gave 2.168 V at 8 us and 2.237 V at
+20 us (tt, 0.6 V, extracted core), against 2.236 V from the whole pump. The unloaded run that gives
+the model its node losses now lasts 20 us and prints the output's drift over its last 4 us (0.03 to
+0.11 mV/us at 0.6 V).

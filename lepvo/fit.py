@@ -40,12 +40,16 @@ def parameters(signoff, folder, vdd):
     return pump, figures
 
 
-def transistor_pump(signoff, folder, vdd):
-    """The whole pump in transistors, with the core as signoff gives it, at vdd and 5 uA, and the
-    spectrum of its output's ripple."""
-    print(f"model: transistor pump at {signoff.corner}, {vdd:.3g} V", flush=True)
-    deck.run(deck.pump_deck(signoff, vdd, LOAD), folder, "pump")
+def transistor_pump(signoff, folder, vdd, stop=30e-6):
+    """The whole pump in transistors, with the core as signoff gives it, at vdd and 5 uA, measured over
+    its last 5 us as the pump bench is, and the spectrum of its output's ripple."""
+    print(f"model: transistor pump at {signoff.corner}, {vdd:.3g} V, {stop * 1e6:.3g} us", flush=True)
+    deck.run(deck.pump_deck(signoff, vdd, LOAD, tstop=stop), folder, "pump")
     waves = rawfile.read(Path(folder) / "pump.raw")
     time = waves["time"]
-    figures = measure.pump_figures(time, waves["v(out)"], waves["v(vin)"], waves["i(vin)"])
-    return figures, measure.ripple_spectrum(time, waves["v(out)"])
+    window = (stop - 5e-6, stop)
+    figures = measure.pump_figures(time, waves["v(out)"], waves["v(vin)"], waves["i(vin)"], window=window)
+    earlier = measure.pump_figures(time, waves["v(out)"], waves["v(vin)"], waves["i(vin)"],
+                                   window=(stop - 10e-6, stop - 5e-6))
+    figures["drift_mv_per_us"] = (figures["vout_v"] - earlier["vout_v"]) / 5 * 1e3
+    return figures, measure.ripple_spectrum(time, waves["v(out)"], window=window)
