@@ -1,6 +1,7 @@
 """Figures of the pump and stress benches, from the raw files that their decks write."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -54,15 +55,60 @@ def _inside(time, values, start, stop):
             np.concatenate(([np.interp(start, time, values)], values[keep], [np.interp(stop, time, values)])))
 
 
-def sink_current(vout):
-    return SINK_A * np.tanh(np.asarray(vout) / SINK_KNEE_V)
+def sink_current(vout, sink_a=SINK_A):
+    return sink_a * np.tanh(np.asarray(vout) / SINK_KNEE_V)
 
 
-def pump_figures(time, vout, vin, iin_source, window=WINDOW, period=PERIOD):
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", re.IGNORECASE)
+SINK_LINE = re.compile(r"^bsink\s+out\s+0\s+i\s*=\s*(\S+?)\s*\*\s*tanh\(\s*v\(out\)\s*/\s*(\S+?)\s*\)\s*$",
+                       re.IGNORECASE)
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (2.5u, 1e-6, 10meg)."""
+    match = NUMBER.fullmatch(text.strip())
+    if not match:
+        raise WaveformError(f"{text!r} is not a number")
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+
+
+def load_current(deck):
+    """The sink's amplitude in the deck that the run simulated (run.sp), in A.
+
+    The sink line is 'bsink out 0 i = AMPLITUDE*tanh(v(out)/0.1)'; an amplitude written {name} is
+    taken from the last .param line that sets name, since signoff repeats its own values there after
+    the bench's."""
+    try:
+        lines = Path(deck).read_text().splitlines()
+    except OSError as error:
+        raise WaveformError(f"cannot read the deck {deck}: {error.strerror}") from error
+    sinks = [match for match in map(SINK_LINE.match, (line.strip() for line in lines)) if match]
+    if len(sinks) != 1:
+        raise WaveformError(f"{deck} has {len(sinks)} sink lines 'bsink out 0 i = I*tanh(v(out)/{SINK_KNEE_V})', not one")
+    amplitude, knee = sinks[0].groups()
+    if spice_number(knee) != SINK_KNEE_V:
+        raise WaveformError(f"the sink's knee in {deck} is {knee}, not {SINK_KNEE_V} V")
+    name = re.fullmatch(r"\{\s*(\w+)\s*\}", amplitude)
+    if name:
+        values = []
+        for line in lines:
+            if line.strip().lower().startswith(".param"):
+                values += re.findall(rf"(?:^|\s){name.group(1)}\s*=\s*(\S+)", line.strip()[6:], re.IGNORECASE)
+        if not values:
+            raise WaveformError(f"no .param line in {deck} sets {name.group(1)}, the sink's amplitude")
+        amplitude = values[-1]
+    sink_a = spice_number(amplitude)
+    if not 0 < sink_a < 1e-3:
+        raise WaveformError(f"a sink of {sink_a:.3g} A in {deck} is outside 0 to 1 mA")
+    return sink_a
+
+
+def pump_figures(time, vout, vin, iin_source, window=WINDOW, period=PERIOD, sink_a=SINK_A):
     """vout_v, ripple_mv, startup_us, iin_ua, efficiency_pct.
 
     iin_source is ngspice's current through the supply source, positive into its + terminal, so a
-    supply that delivers power has a negative one."""
+    supply that delivers power has a negative one. sink_a is the load's amplitude."""
     time = _checked_time(np.asarray(time, float), window)
     vout, vin, iin_source = (np.asarray(vector, float) for vector in (vout, vin, iin_source))
     if not (time.size == vout.size == vin.size == iin_source.size):
@@ -75,7 +121,7 @@ def pump_figures(time, vout, vin, iin_source, window=WINDOW, period=PERIOD):
     iin = -_mean(time, iin_source, *window)
     if iin <= 0:
         raise WaveformError(f"the supply takes in {-iin:.3g} A on average: a pump draws current, so the sign is wrong")
-    power_out = _mean(time, vout * sink_current(vout), *window)
+    power_out = _mean(time, vout * sink_current(vout, sink_a), *window)
     figures = {"vout_v": vout_v, "ripple_mv": ripple * 1e3, "iin_ua": iin * 1e6,
                "efficiency_pct": 100 * power_out / (supply * iin)}
     figures["startup_us"], figures["started"] = startup(time, vout, vout_v, supply)
@@ -224,12 +270,18 @@ def pump_switches(time, waves, started):
 def pump_main(folder):
     waves = rawfile.read(Path(folder) / "pump.raw")
     time = _vector(waves, "time")
-    figures = pump_figures(time, _vector(waves, "v(out)"), _vector(waves, "v(vin)"), _vector(waves, "i(vin)", "vin#branch"))
+    vout, vin, iin = _vector(waves, "v(out)"), _vector(waves, "v(vin)"), _vector(waves, "i(vin)", "vin#branch")
+    n3, n4 = _vector(waves, "v(xdut.xcore.n3)"), _vector(waves, "v(xdut.xcore.xo.n4)", "v(xdut.xcore.xo_n4)")
+
+    # take the load from the deck that ran, since a sweep sets its own
+    sink_a = load_current(Path(folder) / "run.sp")
+    print(f"load: {sink_a * 1e6:.4g} uA sink, from run.sp")
+    figures = pump_figures(time, vout, vin, iin, sink_a=sink_a)
     if not figures.pop("started"):
         print(f"startup: the output settles at {figures['vout_v']:.3f} V, below {START_FLOOR_VIN} times the supply, "
               "so start-up is not reached; startup_us is the run's length")
     _print(figures)
-    v4 = gate_window(time, _vector(waves, "v(xdut.xcore.n3)"), _vector(waves, "v(xdut.xcore.xo.n4)", "v(xdut.xcore.xo_n4)"))
+    v4 = gate_window(time, n3, n4)
     _print({"v4_v": v4["v"], "v4_drift_mv_per_us": v4["drift_mv_per_us"]})
 
 

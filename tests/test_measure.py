@@ -283,3 +283,66 @@ def test_switches_command_fails_without_device_currents(tmp_path, capsys):
 
 def test_switches_command_fails_without_a_run(tmp_path, capsys):
     assert measure.main(["measure", "switches", str(tmp_path)]) == 1
+
+
+def pump_run(folder, deck, level=2.0, iin=40e-6):
+    """A run folder with a flat pump waveform, the probed nodes of the core and the given run.sp."""
+    time, vout, vin, source = flat_pump(level=level, iin=iin)
+    clock = np.where(np.mod(time, PERIOD) < PERIOD / 2, 1.0, 0.0)
+    rawfile.write(folder / "pump.raw", {"time": time, "v(out)": vout, "v(vin)": vin, "i(vin)": source,
+                                        "v(xdut.xcore.n3)": 2.0 + 0.6 * clock, "v(xdut.xcore.xo.n4)": 2.0 - 0.6 * clock})
+    (folder / "run.sp").write_text(deck)
+
+
+SWEPT_DECK = """* run at tt, 0.6 V, 27 C
+.param iload={load}
+.param vdd=0.6 iload=5u
+xdut clk out vin 0 lepvo
+bsink out 0 i = {{iload}}*tanh(v(out)/0.1)
+.param vdd=0.6
+.param iload={load}
+.end
+"""
+
+
+def command_figures(folder, capsys):
+    assert measure.main(["measure", "pump", str(folder)]) == 0
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines() if " = " in line}
+
+
+@pytest.mark.parametrize("load, efficiency", [("5u", 100 * 2.0 * 5e-6 / (0.6 * 40e-6)), ("2.5u", 100 * 2.0 * 2.5e-6 / (0.6 * 40e-6))])
+def test_efficiency_takes_the_run_s_own_load(tmp_path, capsys, load, efficiency):
+    print(f"measuring a flat 2.0 V output with a {load}A sink from run.sp")
+    pump_run(tmp_path, SWEPT_DECK.format(load=load))
+    found = command_figures(tmp_path, capsys)
+    assert found["efficiency_pct"] == pytest.approx(efficiency, rel=1e-4)
+    assert found["vout_v"] == pytest.approx(2.0)
+
+
+def test_load_written_as_a_number_in_the_sink(tmp_path):
+    print("reading a sink amplitude written as a number")
+    path = tmp_path / "run.sp"
+    path.write_text("bsink out 0 i = 7.5u*tanh(v(out)/0.1)\n.param iload=2u\n")
+    assert measure.load_current(path) == pytest.approx(7.5e-6)
+
+
+def test_last_load_parameter_is_taken(tmp_path):
+    path = tmp_path / "run.sp"
+    path.write_text(".param iload=5u\nbsink out 0 i = {iload}*tanh(v(out)/0.1)\n.param vdd=0.5 iload=1e-6\n")
+    assert measure.load_current(path) == pytest.approx(1e-6)
+
+
+@pytest.mark.parametrize("deck, message", [
+    (None, "cannot read"),
+    (SWEPT_DECK.format(load="2x5u"), "not a number"),
+    (SWEPT_DECK.format(load="5u").replace(".param iload=5u\n", "").replace(" iload=5u", ""), "sets iload"),
+    (SWEPT_DECK.format(load="5u").replace("bsink", "* bsink"), "0 sink lines"),
+    (SWEPT_DECK.format(load="-5u"), "outside"),
+])
+def test_missing_or_garbled_load_fails(tmp_path, capsys, deck, message):
+    print(f"measuring a pump run whose load should fail with '{message}'")
+    pump_run(tmp_path, deck or "")
+    if deck is None:
+        (tmp_path / "run.sp").unlink()
+    assert measure.main(["measure", "pump", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
