@@ -8,12 +8,14 @@ SIGNOFF ?= signoff
 # the Python that draws the layout: it needs KLayout's module (pydeps installs it where missing)
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: typ corners block crossings test check cases pydeps layout layout-png pex model yield compare datasheet
+.PHONY: typ corners block crossings test check cases pydeps layout layout-png pex model yield compare datasheet \
+	datasheet-run datasheet-check
 
 # install the Python packages that the measurement and its tests import, where missing
 pydeps:
 	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	@$(KLAYOUT_PY) -c "import klayout.db" 2>/dev/null || $(KLAYOUT_PY) -m pip install -q --disable-pip-version-check klayout
 
 # run the pump once at typical, with the extracted core, and print its figures
@@ -88,5 +90,47 @@ layout-png: layout
 pex: layout pydeps
 	$(SIGNOFF) run signoff/lepvo_core.toml
 
-model yield compare datasheet:
+model yield compare:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# Datasheet runs: each writes build/datasheet/NAME.run with its command, the commit and whether the
+# tree was dirty, moved into place only when the run has ended, so an interrupted run leaves none.
+RUN_RECORD = printf 'command = %s\ncommit = %s\ntree = %s\nstarted = %s\n' "$$command" "$$(git rev-parse --short HEAD)" \
+	"$$(test -z "$$(git status --porcelain)" && echo clean || echo dirty)" "$$(date -u +%FT%TZ)" > "$$record.part"
+RUN_END = printf 'exit = %s\nfinished = %s\n' "$$status" "$$(date -u +%FT%TZ)" >> "$$record.part" && mv "$$record.part" "$$record"
+
+# the whole pump's sign-off run that the datasheet reads (minutes, two cores)
+datasheet-run: pydeps
+	@test -f build/gds/lepvo_core.gds || { echo "make $@: build/gds/lepvo_core.gds is missing: run make layout" >&2; exit 1; }
+	@mkdir -p build/datasheet; set -o pipefail; record=build/datasheet/signoff.run; \
+	command="$(SIGNOFF) run $(CONFIG) -j 2"; $(RUN_RECORD); \
+	status=0; $$command 2>&1 | tee build/datasheet/signoff.log || status=$$?; $(RUN_END); exit $$status
+
+# The load and supply sweeps: tt, extracted core, two runs at a time. signoff sim exits 1 where a
+# point misses a row, which off the rows' own conditions is expected, so only other exits fail here;
+# the generator then checks that every point printed its figures.
+DATASHEET_LOADS := 1u,2.5u,5u,7.5u,10u
+DATASHEET_SUPPLIES := 0.5,0.55,0.6,0.65,0.7,0.75
+PUMP_INPUTS := $(wildcard cells/*.spice) benches/pump.sp lepvo/measure.py lepvo/rawfile.py $(CONFIG) signoff/lepvo.limits.toml \
+	build/gds/lepvo_core.gds
+SWEEP = mkdir -p build/datasheet; record=$@; $(RUN_RECORD); \
+	status=0; $$command > $(@:.run=.log) 2>&1 || status=$$?; \
+	if [ $$status -gt 1 ]; then echo "$$command: exit $$status, see $(@:.run=.log)" >&2; rm -f "$$record.part"; exit 1; fi; \
+	$(RUN_END)
+
+build/datasheet/load.run: $(PUMP_INPUTS)
+	@command="$(SIGNOFF) sim $(CONFIG) pump --corner tt --at vdd=0.6 --at iload=$(DATASHEET_LOADS) --samples 0 -j 2 \
+	--out build/datasheet/load"; echo "$$command"; $(SWEEP)
+
+build/datasheet/supply.run: $(PUMP_INPUTS)
+	@command="$(SIGNOFF) sim $(CONFIG) pump --corner tt --at vdd=$(DATASHEET_SUPPLIES) --at iload=5u --samples 0 -j 2 \
+	--out build/datasheet/supply"; echo "$$command"; $(SWEEP)
+
+# the sign-off run, the core's drawing and the layout picture must be there before the sweeps start
+datasheet-check: pydeps
+	KLAYOUT_PY=$(KLAYOUT_PY) $(PYTHON) -m lepvo.datasheet --check
+
+# doc/datasheet.md and its plots, from the sign-off run and the sweeps
+datasheet: pydeps datasheet-check build/datasheet/load.run build/datasheet/supply.run
+	$(PYTHON) -m lepvo.plots
+	KLAYOUT_PY=$(KLAYOUT_PY) $(PYTHON) -m lepvo.datasheet
