@@ -29,7 +29,7 @@ MODEL_BENCHES = ("model", "yield")
 PLOTS = ("startup.png", "load.png", "supply.png", "ripple.png", "layout.png")
 
 PINS = {
-    "clk": ("input", "5 MHz clock, swinging from vss to vin, through the 1 kOhm source of the sensor chip"),
+    "clk": ("input", "5 MHz clock swinging from vss to vin, characterised through a 1 kOhm source with 1 ns edges"),
     "out": ("output", "pumped output to the sensor, 2.0 V at 5 uA from 0.6 V"),
     "vin": ("supply", "0.55 to 0.75 V rail, which feeds the pump, the clock generator and every driver"),
     "vss": ("ground", "0 V and the substrate"),
@@ -518,8 +518,9 @@ def render(rows, corners, results, record, report, core_extracted, load, load_re
         "uses only low-threshold 1.8 V devices (nfet_01v8_lvt, pfet_01v8_lvt) and cap_mim_m3_1 capacitors. "
         "It needs no trim and no bias from outside.")
     add("")
-    add("Each stage holds a Dickson diode, a charge-transfer switch and the pair of devices that drives that "
-        "switch's gate from the next stage, so each switch conducts with about twice the supply of gate drive. "
+    add("Each stage holds a Dickson diode, a charge-transfer switch and the MN/MP pair that drives that "
+        "switch's gate between the nodes on either side, so each switch conducts with about twice the supply of "
+        "gate drive. "
         "A kill clock, one driver stage ahead of each transfer phase's end, turns the switches off before "
         "the stage below moves. The output switch is a PMOS whose gate is pumped on its own clock, and a 30 pF "
         "output capacitor holds the ripple. The final clock stages have their PMOS and NMOS gates pushed "
