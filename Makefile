@@ -120,11 +120,12 @@ RUN_RECORD = printf 'command = %s\ncommit = %s\ntree = %s\nstarted = %s\n' "$$co
 	"$$(test -z "$$(git status --porcelain)" && echo clean || echo dirty)" "$$(date -u +%FT%TZ)" > "$$record.part"
 RUN_END = printf 'exit = %s\nfinished = %s\n' "$$status" "$$(date -u +%FT%TZ)" >> "$$record.part" && mv "$$record.part" "$$record"
 
-# the whole pump's sign-off run that the datasheet reads (minutes, two cores)
+# the whole pump's sign-off run that the datasheet reads (minutes; DATASHEET_JOBS cores, two by default)
+DATASHEET_JOBS ?= 2
 datasheet-run: pydeps
 	@test -f build/gds/lepvo_core.gds || { echo "make $@: build/gds/lepvo_core.gds is missing: run make layout" >&2; exit 1; }
 	@mkdir -p build/datasheet; set -o pipefail; record=build/datasheet/signoff.run; \
-	command="$(SIGNOFF) run $(CONFIG) -j 2"; $(RUN_RECORD); \
+	command="$(SIGNOFF) run $(CONFIG) -j $(DATASHEET_JOBS)"; $(RUN_RECORD); \
 	status=0; $$command 2>&1 | tee build/datasheet/signoff.log || status=$$?; $(RUN_END); exit $$status
 
 # The load and supply sweeps: tt, extracted core, two runs at a time. signoff sim exits 1 where a

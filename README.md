@@ -77,6 +77,60 @@ the slow_cold rows and the forward body bias stay open.
 30 mV that the ripple row holds at each corner's own supply (25.2 mV at 0.75 V); it is listed
 with the crossings.
 
+## Model
+
+lepvo/model.py is a model of the loaded output: equation (7) of the published design ("An
+Improved Highly Efficient Low Input Voltage Charge Pump Circuit", section 2.2) with each pumping
+node's parasitic Cs, and the ripple of its equation (9). It adds three drops that equation (7)
+leaves out: the charge that each node loses each cycle besides the load (returned in the dead times
+and spent on its switches' gates and wells), the transfer that a switch's on-resistance leaves
+unfinished in its window, and the output stage's own draw. At each corner the model bench (`make
+model`) takes its parameters from block benches of the core as signoff gives it (extracted): C and
+Cs from the core's small-signal currents with every net at one level, the transfer and output
+switches' on-resistance and threshold from the kit's devices at their gate drive, and each node's
+loss from the core on ideal clocks with no load. It then runs the whole transistor pump at 0.6 V
+and 5 uA in the same command.
+
+| at 0.6 V, 5 uA | tt | slow_cold | fast_hot | limit |
+|---|---|---|---|---|
+| model output | 2.224 V | 2.243 V | 2.144 V | |
+| transistor pump, extracted core | 2.236 V | 2.230 V | 2.174 V | |
+| model against the transistor pump | 12.0 mV | 12.8 mV | 30.0 mV | at most 60 mV |
+| equation (7) alone, with the core's C and Cs | 2.292 V | 2.303 V | 2.276 V | |
+| each node's loss besides the load (n1, n2, n3) | 0.37, 0.81, 0.63 pC | 0.40, 0.84, 0.55 pC | 0.45, 1.02, 1.73 pC | |
+| ripple, equation (9) with the output's capacitance | 19.2 mV | 17.9 mV | 20.5 mV | |
+| ripple, transistor pump | 14.7 mV | 13.7 mV | 30.7 mV | |
+
+`make yield VIN=0.5` draws 10,000 sets of threshold (per switch) and capacitance (per pumping
+capacitor) mismatch from a fixed seed, with spreads from the kit's mismatch models over 100
+instances of each device at the corner (threshold sigma 2.5 mV for the transfer switches and
+2.0 mV for the output switch, 0.004 % for a pumping capacitor of 20 drawn units). Every draw gives
+1.4 V or more at 0.5 V and 5 uA (yield 100 % at each corner): the model's output is 1.813 V (tt),
+1.755 V (slow_cold) and 1.752 V (fast_hot), with a sigma under 10 uV, because every transfer
+finishes well inside its window and a few millivolts of threshold barely move it. The model gives
+the steady output of a pump that runs on clocks of typical timing; it does not judge start-up. The
+transistor pump run to 60 us beside it (extracted core) gives 1.750 V at fast_hot, 1.664 V at tt,
+still rising by 0.56 mV/us, and does not start at slow_cold, as the start-up rows report.
+
+Output noise is an estimate, because ngspice has no periodic noise analysis: .noise of the output
+network (the ladder as its equivalent output resistance, the output switch held on, the output
+capacitor, the sensor) gives 9.1 uV rms at tt (8.4 uV at slow_cold, 10.0 uV at fast_hot), and the
+transistor pump's output spectrum gives a 5 MHz line of 5.6 mV and 4.4 mV rms over its first ten
+harmonics at tt (12.6 mV and 9.8 mV rms at fast_hot, 0.6 V), so the ripple dominates the output's
+noise.
+
+These figures are from the model and yield benches of `signoff run signoff/lepvo.toml --only
+faults` on commit 044344c (its clean run, build/faults_check/faults/clean-spec/), with the drawn
+core extracted.
+
+Two planted circuit faults are run by signoff: C4 clocked from clk2 (tests/faults/c4_on_clk2.patch)
+and the output capacitor at half its size in schematic and layout alike
+(tests/faults/cout_half.patch). Both are caught by the ripple row (the same run: 68.4 mV at tt
+for the first, 34.0 mV at fast_hot, 0.75 V for the second, against 25.2 mV without a fault). The
+second moves the model's ripple from 19.2 to 27.5 mV at tt, where the model bench measured 16.3 pF
+on the output (signoff sim of the model bench on a clone of commit 54ba626 with the patch applied
+and the core redrawn, extracted).
+
 ## Use
 
 The project needs ngspice, the SKY130 kit under PDK_ROOT, and signoff, the project's sign-off
@@ -91,10 +145,12 @@ $PYTHON_EXE where it is set, else python3). Run these from the project's root:
 | `make corners VIN=0.55` | runs the pump at every corner, then at 10 mismatch seeds at slow_cold |
 | `make block BENCH=stage CORNER=slow_cold VIN=0.55` | runs one block bench (clock, stage or output) at one corner on the schematic |
 | `make crossings` | runs each block bench at the crossings of the specification's ranges (signoff/crossings/), outside CI |
+| `make model` | runs the model bench at every corner at 0.6 V: block benches give the model its parameters, and the whole pump runs beside it with the extracted core (build/model/) |
+| `make yield VIN=0.5` | runs the model's mismatch Monte Carlo at every corner, 10,000 draws from a fixed seed (build/yield/) |
 | `make compare` | runs the pump with the PMOS output switch and with an NMOS diode in its place (cells/lepvo_output_nmos.spice) at tt and 0.6 V, on the core's schematic and extracted, into build/compare/, and prints both pumps' loss against (N+1)Vin |
 | `make layout` | draws the core into build/gds/lepvo_core.gds; `make layout-png` redraws doc/layout.png |
 | `make pex` | DRC, LVS and extraction of the core, and its own bench at every corner (signoff/lepvo_core.toml) |
-| `make datasheet-run` | runs `signoff run signoff/lepvo.toml -j 2` and records its commit in build/datasheet/signoff.run |
+| `make datasheet-run` | runs `signoff run signoff/lepvo.toml -j 2` (DATASHEET_JOBS=N for more cores) and records its commit in build/datasheet/signoff.run |
 | `make datasheet` | runs the load and supply sweeps at tt into build/datasheet/, then writes doc/datasheet.md and its plots from them and from the run above |
 | `make check` | runs the measurement tests, draws the core, then `signoff run` on every configuration in signoff/ |
 
