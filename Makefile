@@ -93,7 +93,8 @@ pex: layout pydeps
 # the pump with the PMOS output switch and with an NMOS diode in its place, at typical, on the core's
 # schematic and on its extracted layout; each prints both pumps' loss against (N+1) Vin
 compare: pydeps layout
-	@mkdir -p build/compare; set -e -o pipefail; for view in schematic extracted; do \
+	@mkdir -p build/compare; set -e -o pipefail; record=build/compare/compare.run; command="make compare"; \
+	$(RUN_RECORD); for view in schematic extracted; do \
 		flag=$$([ $$view = schematic ] && echo --schematic || true); \
 		echo "== compare, $$view core"; \
 		$(SIGNOFF) sim $(CONFIG) compare --corner tt --at vdd=0.6 --samples 0 $$flag --out build/compare/$$view \
@@ -102,7 +103,7 @@ compare: pydeps layout
 	for view in schematic extracted; do \
 		echo "== compare at tt, 0.6 V, 5 uA, $$view core (build/compare/$$view)"; \
 		grep -E '^ *(pmos|nmos|loss)_[a-z_]+ = ' build/compare/$$view/spec/compare/*/command.log; \
-	done
+	done; status=0; $(RUN_END)
 
 # the model against the transistor pump at every corner, 0.6 V and 5 uA: block benches give its
 # parameters, and the whole pump runs beside it with the extracted core (bench model)

@@ -17,7 +17,7 @@ CLOCKS = ("clk1", "clk2", "clk3", "clk4", "clk5")
 # the core's gate-drive inputs, and clk1, which gates only the clk4 driver
 DRIVER_GATES = {"pu1", "pd1", "pu2", "pd2", "ka1", "ka2", "early2", "clk1"}
 DRIVER_INSTANCES = {"xf1", "xf2", "xd4", "xk3", "xk5"}
-# ideal clock timing: the drivers' edges, dead time and kill advance at typical
+# ideal clock timing: the edges, dead time and kill advance of the stage bench (the drivers' at typical)
 EDGE = 2e-9
 DEAD = 3e-9
 ADVANCE = 3e-9
@@ -169,7 +169,7 @@ def switch(signoff, folder, cell, device, vgs, polarity):
 
 
 def clock_sources(vin):
-    """The five clocks as ideal pulses through the final stages' order of resistance."""
+    """The five clocks as ideal pulses, each through SOURCE_OHMS."""
     width = PERIOD / 2 - 2 * EDGE - DEAD
     low4 = width - CLK4_DELAY - CLK4_EARLY - EDGE
     return [

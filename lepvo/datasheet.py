@@ -24,8 +24,15 @@ RECORDS = ROOT / "build" / "datasheet"
 GDS = ROOT / "build" / "gds" / "lepvo_core.gds"
 TOP_CELL = ROOT / "cells" / "lepvo.spice"
 OUTPUT = ROOT / "doc" / "datasheet.md"
+COMPARE = ROOT / "build" / "compare"
 CORE_CELL = "lepvo_core"
 MODEL_BENCHES = ("model", "yield")
+MODEL_FIGURES = ("vout_v", "transistor_vout_v", "error_mv", "equation7_v", "q1_fc", "q2_fc", "q3_fc", "c_pf",
+                 "cs1_pf", "cs2_pf", "cs3_pf", "ms_r_ohm", "mo_r_ohm", "ripple_mv", "transistor_ripple_mv",
+                 "noise_estimate_uv", "ripple_line_estimate_mv", "ripple_rms_estimate_mv")
+YIELD_FIGURES = ("yield_pct", "draws", "vout_nominal_v", "vout_mean_v", "vout_sigma_mv", "vout_lowest_v",
+                 "ms_sigma_vth_mv", "mo_sigma_vth_mv", "c_sigma_pct", "transistor_vout_v",
+                 "transistor_drift_mv_per_us")
 PLOTS = ("startup.png", "load.png", "supply.png", "ripple.png", "layout.png")
 
 PINS = {
@@ -241,6 +248,45 @@ def printed_figures(text):
     return figures
 
 
+def bench_runs(bench, run=RUN):
+    """Figures that a command bench printed at each corner of the sign-off run: {where: {name: value}}."""
+    folder = Path(run) / "spec" / bench
+    logs = sorted(folder.glob("*/command.log"))
+    if not logs:
+        raise DatasheetError(f"{folder} holds no {bench} runs: run make datasheet-run again")
+    found = {}
+    for log in logs:
+        figures = printed_figures(_read_text(log, f"{bench} bench log"))
+        if not figures:
+            raise DatasheetError(f"{log} holds no figures")
+        found[log.parent.name] = figures
+    return found
+
+
+def compare_runs(folder=COMPARE):
+    """make compare's record and each view's figures (schematic and extracted core)."""
+    record = read_record(Path(folder) / "compare.run")
+    views = {}
+    for view in ("schematic", "extracted"):
+        logs = sorted((Path(folder) / view / "spec" / "compare").glob("*/command.log"))
+        if len(logs) != 1:
+            raise DatasheetError(f"{folder}/{view} holds {len(logs)} compare runs, not one: run make compare")
+        figures = printed_figures(_read_text(logs[0], "compare bench log"))
+        needed = [f"{switch}_{name}" for switch in ("pmos", "nmos")
+                  for name in ("vout_v", "loss_v", "efficiency_pct", "ripple_mv", "iin_ua")]
+        missing = [name for name in needed if name not in figures]
+        if missing:
+            raise DatasheetError(f"{logs[0]} lacks {', '.join(missing)}")
+        views[view] = figures
+    return record, views
+
+
+def _need(figures, names, where):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"the {where} run lacks {', '.join(missing)}")
+
+
 def last_param(deck_text, name):
     values = []
     for line in deck_text.splitlines():
@@ -454,12 +500,14 @@ def write(path=OUTPUT):
     supply, supply_record, supply_extracted = sweep_points("supply")
     width, height, area, area_source = core_size()
     ports = top_ports()
+    models = {bench: bench_runs(bench) for bench in MODEL_BENCHES}
+    comparison = compare_runs()
     for plot in PLOTS:
         if not (ROOT / "doc" / plot).exists():
             raise DatasheetError(f"doc/{plot} is missing: run make datasheet (layout.png: make layout-png)")
     text = render(rows, corners, results, record, report, core_extracted, load, load_record, load_extracted,
                   supply, supply_record, supply_extracted, (width, height, area, area_source), ports, pending,
-                  tree_state())
+                  tree_state(), models, comparison)
     Path(path).write_text(text)
     print(f"wrote {Path(path).relative_to(ROOT)}: {len(results)} rows, "
           f"{sum(result.status == 'met' for result in results)} met, "
@@ -488,7 +536,7 @@ def tree_state(root=ROOT):
 
 
 def render(rows, corners, results, record, report, core_extracted, load, load_record, load_extracted,
-           supply, supply_record, supply_extracted, size, ports, pending, generated):
+           supply, supply_record, supply_extracted, size, ports, pending, generated, models=None, comparison=None):
     width, height, area, area_source = size
     signoff_run = run_state(record)
     corner_names = [corner["name"] for corner in corners]
@@ -615,6 +663,11 @@ def render(rows, corners, results, record, report, core_extracted, load, load_re
             add(f"- **{result.row.name}** ({figure}): {reason}.")
         add("")
 
+    if models:
+        out.extend(model_section(models, corner_names))
+    if comparison:
+        out.extend(comparison_section(*comparison))
+
     # plots
     add("## Plots")
     add("")
@@ -709,8 +762,7 @@ def render(rows, corners, results, record, report, core_extracted, load, load_re
     if own:
         add("## Open items")
         add("")
-        add("Besides the rows above, signoff/pending lists these parts of the specification and budgets of the "
-            "plan as not met or not built yet:")
+        add("Besides the rows above, signoff/pending lists these open items:")
         add("")
         add("| item | state |")
         add("|---|---|")
@@ -718,6 +770,114 @@ def render(rows, corners, results, record, report, core_extracted, load, load_re
             add(f"| {key} | {reason.replace('|', '/')} |")
         add("")
     return "\n".join(out).rstrip() + "\n"
+
+
+def _by_corner(runs, corner_names):
+    """Each corner's figures from run folders named CORNER_vdd_V, in the corners' order."""
+    found = {}
+    for name in corner_names:
+        matches = [figures for folder, figures in runs.items() if folder.split("_vdd_")[0] == name]
+        if len(matches) != 1:
+            raise DatasheetError(f"{len(matches)} runs at {name}, not one")
+        found[name] = matches[0]
+    return found
+
+
+def model_section(models, corner_names):
+    """The model against the transistor pump, its yield and the noise estimate."""
+    model_runs = _by_corner(models["model"], corner_names)
+    yield_runs = _by_corner(models["yield"], corner_names)
+    for name in corner_names:
+        _need(model_runs[name], MODEL_FIGURES, f"model bench's {name}")
+        _need(yield_runs[name], YIELD_FIGURES, f"yield bench's {name}")
+    out = []
+    add = out.append
+
+    def row(label, key, scale, digits, unit, runs=model_runs):
+        add(f"| {label} | " + " | ".join(f"{runs[name][key] * scale:.{digits}f} {unit}" for name in corner_names)
+            + " |")
+
+    add("## Model")
+    add("")
+    add("The model (lepvo/model.py) is equation (7) of the published design with each pumping node's "
+        "parasitic Cs, and the ripple of its equation (9). It adds the charge that each node loses each cycle "
+        "besides the load, the transfer that a switch's on-resistance leaves unfinished in its window, and "
+        "the output stage's own draw. At each corner the model bench takes C and Cs from the core's "
+        "small-signal currents, the switches' on-resistance from the kit's devices at their gate drive, and "
+        "each node's loss from the core on ideal clocks with no load, all with the drawn core extracted, and "
+        "runs the whole transistor pump beside it. Its figures are from the model and yield benches of the "
+        "sign-off run named at the top.")
+    add("")
+    add("| at 0.6 V, 5 uA | " + " | ".join(corner_names) + " |")
+    add("|---|" + "---|" * len(corner_names))
+    row("model output", "vout_v", 1, 3, "V")
+    row("transistor pump (extracted core)", "transistor_vout_v", 1, 3, "V")
+    row("model against the transistor pump (limit 60 mV)", "error_mv", 1, 1, "mV")
+    row("equation (7) alone", "equation7_v", 1, 3, "V")
+    row("pumping capacitance C", "c_pf", 1, 2, "pF")
+    for node in (1, 2, 3):
+        row(f"parasitic Cs of n{node}", f"cs{node}_pf", 1, 2, "pF")
+    for node in (1, 2, 3):
+        row(f"charge n{node} loses a cycle besides the load", f"q{node}_fc", 1e-3, 2, "pC")
+    row("transfer switch on-resistance", "ms_r_ohm", 1, 0, "ohm")
+    row("output switch on-resistance", "mo_r_ohm", 1, 0, "ohm")
+    row("ripple, equation (9)", "ripple_mv", 1, 1, "mV")
+    row("ripple, transistor pump", "transistor_ripple_mv", 1, 1, "mV")
+    add("")
+    add("Output noise is an estimate, because ngspice has no periodic noise analysis: .noise of the output "
+        "network, with the switched ladder as its equivalent output resistance, and the spectrum of the "
+        "transistor pump's output.")
+    add("")
+    add("| noise estimate at 0.6 V, 5 uA | " + " | ".join(corner_names) + " |")
+    add("|---|" + "---|" * len(corner_names))
+    row("output network, .noise, 1 kHz to 1 GHz (estimate)", "noise_estimate_uv", 1, 1, "uV rms")
+    row("ripple, 5 MHz line (estimate)", "ripple_line_estimate_mv", 1, 2, "mV")
+    row("ripple, first ten harmonics (estimate)", "ripple_rms_estimate_mv", 1, 2, "mV rms")
+    add("")
+    draws = {int(yield_runs[name]["draws"]) for name in corner_names}
+    add(f"The yield bench draws threshold and capacitance mismatch {', '.join(str(d) for d in sorted(draws))} "
+        "times from a fixed seed at 0.5 V and 5 uA, with spreads from the kit's mismatch models over 100 "
+        "instances of each device at the corner. The model gives the steady output of a pump that runs on "
+        "clocks of typical timing and does not judge start-up; the transistor pump beside it runs to 60 us "
+        "with the extracted core.")
+    add("")
+    add("| at 0.5 V, 5 uA | " + " | ".join(corner_names) + " |")
+    add("|---|" + "---|" * len(corner_names))
+    row("model yield, 1.4 V or more (stretch, at least 99 %)", "yield_pct", 1, 1, "%", yield_runs)
+    row("model output", "vout_nominal_v", 1, 3, "V", yield_runs)
+    row("sigma of the model output", "vout_sigma_mv", 1e3, 1, "uV", yield_runs)
+    row("threshold sigma, transfer switch", "ms_sigma_vth_mv", 1, 2, "mV", yield_runs)
+    row("threshold sigma, output switch", "mo_sigma_vth_mv", 1, 2, "mV", yield_runs)
+    row("capacitance sigma, pumping capacitor", "c_sigma_pct", 1, 4, "%", yield_runs)
+    row("transistor pump at 55 to 60 us (extracted core)", "transistor_vout_v", 1, 3, "V", yield_runs)
+    row("its drift", "transistor_drift_mv_per_us", 1, 2, "mV/us", yield_runs)
+    add("")
+    return out
+
+
+def comparison_section(record, views):
+    """make compare: the PMOS output switch against a diode-connected NMOS of the same size."""
+    out = []
+    add = out.append
+    add("## Comparison with an NMOS output switch")
+    add("")
+    add("make compare runs the pump as drawn and with lepvo_output_nmos, where the output switch is a "
+        "diode-connected nfet_01v8_lvt of the same W and L, at tt, 0.6 V and 5 uA, on the core's schematic and "
+        "with its extraction (there, the PMOS core's extraction with the output switch's devices replaced). "
+        f"Loss is (N+1)Vin less the output, against 2.4 V. Run: {run_state(record)}.")
+    add("")
+    add("| core | switch | output | loss | efficiency | ripple | input current |")
+    add("|---|---|---|---|---|---|---|")
+    for view, figures in views.items():
+        for switch in ("pmos", "nmos"):
+            add(f"| {view} | {switch.upper()} | {figures[f'{switch}_vout_v']:.3f} V | {figures[f'{switch}_loss_v']:.3f} V | "
+                f"{figures[f'{switch}_efficiency_pct']:.1f} % | {figures[f'{switch}_ripple_mv']:.1f} mV | "
+                f"{figures[f'{switch}_iin_ua']:.1f} uA |")
+    add("")
+    add("The diode loses one threshold more than the PMOS switch, as equation (6) of the published design "
+        "against its equation (7).")
+    add("")
+    return out
 
 
 def changes(by_name):

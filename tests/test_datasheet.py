@@ -106,3 +106,77 @@ def test_sweep_point_without_figures_fails(tmp_path):
 
 def test_unknown_option_is_refused():
     assert datasheet.main(["datasheet", "--bogus"]) == 2
+
+
+MODEL_LOG = "\n".join(f"{name} = {value}" for name, value in [
+    ("vout_v", 2.22433), ("transistor_vout_v", 2.23634), ("error_mv", 12.0089), ("equation7_v", 2.29201),
+    ("q1_fc", 368.3), ("q2_fc", 812.8), ("q3_fc", 626.9), ("c_pf", 31.72), ("cs1_pf", 0.199), ("cs2_pf", 0.294),
+    ("cs3_pf", 0.261), ("ms_r_ohm", 290.6), ("mo_r_ohm", 251.5), ("ripple_mv", 19.17),
+    ("transistor_ripple_mv", 14.69), ("noise_estimate_uv", 9.05), ("ripple_line_estimate_mv", 5.56),
+    ("ripple_rms_estimate_mv", 4.42)]) + "\n"
+YIELD_LOG = "\n".join(f"{name} = {value}" for name, value in [
+    ("yield_pct", 100), ("draws", 10000), ("vout_nominal_v", 1.8134), ("vout_mean_v", 1.8134),
+    ("vout_sigma_mv", 0.0045), ("vout_lowest_v", 1.8134), ("ms_sigma_vth_mv", 2.52), ("mo_sigma_vth_mv", 2.02),
+    ("c_sigma_pct", 0.0041), ("transistor_vout_v", 1.664), ("transistor_drift_mv_per_us", 0.56)]) + "\n"
+
+
+def model_run(tmp_path, corners=("tt",), model_log=MODEL_LOG):
+    for bench, log, vdd in (("model", model_log, "0.6"), ("yield", YIELD_LOG, "0.5")):
+        for corner in corners:
+            folder = tmp_path / "spec" / bench / f"{corner}_vdd_{vdd}"
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(f"{bench}: a note line\n" + log)
+    return {bench: datasheet.bench_runs(bench, tmp_path) for bench in datasheet.MODEL_BENCHES}
+
+
+def test_model_section_known_figures(tmp_path):
+    print("writing the model section of a test run")
+    text = "\n".join(datasheet.model_section(model_run(tmp_path), ["tt"]))
+    assert "| model against the transistor pump (limit 60 mV) | 12.0 mV |" in text
+    assert "| model output | 2.224 V |" in text
+    assert "| charge n2 loses a cycle besides the load | 0.81 pC |" in text
+    assert "| sigma of the model output | 4.5 uV |" in text
+    assert "estimate" in text
+
+
+def test_model_section_missing_figure_fails(tmp_path):
+    models = model_run(tmp_path, model_log=MODEL_LOG.replace("error_mv = 12.0089\n", ""))
+    with pytest.raises(DatasheetError):
+        datasheet.model_section(models, ["tt"])
+
+
+def test_model_section_missing_corner_fails(tmp_path):
+    models = model_run(tmp_path, corners=("tt",))
+    with pytest.raises(DatasheetError):
+        datasheet.model_section(models, ["tt", "slow_cold"])
+
+
+def test_bench_without_runs_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.bench_runs("model", tmp_path)
+
+
+def compare_folder(tmp_path, views=("schematic", "extracted")):
+    record = "command = make compare\ncommit = abc1234\ntree = clean\nstarted = s\nexit = 0\nfinished = f\n"
+    (tmp_path / "compare.run").write_text(record)
+    for view in views:
+        folder = tmp_path / view / "spec" / "compare" / "tt_vdd_0.6"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(
+            "pmos_vout_v = 2.2364\npmos_loss_v = 0.1636\npmos_efficiency_pct = 41.98\npmos_ripple_mv = 14.87\n"
+            "pmos_iin_ua = 44.4\nnmos_vout_v = 1.7825\nnmos_loss_v = 0.6175\nnmos_efficiency_pct = 34.51\n"
+            "nmos_ripple_mv = 12.68\nnmos_iin_ua = 43.04\nloss_difference_v = 0.4539\n")
+    return tmp_path
+
+
+def test_comparison_known_figures(tmp_path):
+    record, views = datasheet.compare_runs(compare_folder(tmp_path))
+    text = "\n".join(datasheet.comparison_section(record, views))
+    assert "| extracted | NMOS | 1.782 V | 0.618 V | 34.5 % | 12.7 mV | 43.0 uA |" in text
+    assert "| schematic | PMOS | 2.236 V | 0.164 V | 42.0 % | 14.9 mV | 44.4 uA |" in text
+    assert "abc1234" in text
+
+
+def test_comparison_without_a_view_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.compare_runs(compare_folder(tmp_path, views=("schematic",)))
