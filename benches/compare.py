@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from lepvo import deck, measure, rawfile  # noqa: E402
 from lepvo.deck import DeckError  # noqa: E402
+from lepvo.netlist import logical_lines  # noqa: E402
 from lepvo.rawfile import WaveformError  # noqa: E402
 
 STAGES = 3
@@ -29,20 +30,6 @@ NFET = "sky130_fd_pr__nfet_01v8_lvt"
 EXTRACTED_GATE = "xo_n4"
 EXTRACTED_INPUT = "n3"
 EXTRACTED_OUTPUT = "out"
-
-
-def logical_lines(text):
-    """Lines with their '+' continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = re.sub(r"\s+(\$|;).*", "", raw.strip())
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def device(line):

@@ -37,7 +37,8 @@ def kind_of(model):
     return "other"
 
 
-def _lines(text):
+def logical_lines(text):
+    """Lines with their '+' continuations joined and comments dropped."""
     lines = []
     for raw in text.split("\n"):
         line = re.sub(r"\s+(\$\s|;).*", "", raw.strip())
@@ -58,7 +59,7 @@ def parse(paths):
         if not path.is_file():
             raise NetlistError(f"{path}: no such netlist")
         control = False
-        for line in _lines(path.read_text(errors="replace")):
+        for line in logical_lines(path.read_text(errors="replace")):
             words = re.sub(r"\s*=\s*", "=", line).split()
             first = words[0].lower()
             if first == ".control":

@@ -35,9 +35,9 @@ sit in p-wells held at the lower of their two nodes, over deep n-wells on vin (s
 Every figure below is from the extracted core: lepvo_core drawn by layout/lepvo_core.py and
 extracted by signoff (wiring capacitance), with the clock generator, the pre-drivers and the kill
 pre-drivers as schematics around it. The whole-pump figures are from `signoff run
-signoff/lepvo.toml` on commit 1f828e8 (SIGNOFF OPEN), read from its report; the core-alone row
-from `signoff run signoff/lepvo_core.toml` on the same commit (SIGNOFF PASS: DRC clean, LVS
-matched). signoff's table says "on the schematic" for the whole-pump rows because the cells around
+signoff/lepvo.toml` on commit 0c2936e (SIGNOFF OPEN; `make datasheet-run`), read from its report,
+and equal those of the run on commit 1f828e8; the core-alone row is from `signoff run
+signoff/lepvo_core.toml` on commit 1f828e8 (SIGNOFF PASS: DRC clean, LVS matched). signoff's table says "on the schematic" for the whole-pump rows because the cells around
 the core have no layout; the core in them is the extracted one. The specification's limits are in
 signoff/lepvo.limits.toml and signoff/lepvo_core.limits.toml, and a figure that misses its limit is
 listed in signoff/pending.
@@ -119,13 +119,12 @@ transistor pump's output spectrum gives a 5 MHz line of 5.6 mV and 4.4 mV rms ov
 harmonics at tt (12.6 mV and 9.8 mV rms at fast_hot, 0.6 V), so the ripple dominates the output's
 noise.
 
-These figures are from the model and yield benches of `signoff run signoff/lepvo.toml --only
-faults` on commit 044344c (its clean run, build/faults_check/faults/clean-spec/), with the drawn
-core extracted.
+These figures are from the model and yield benches of `signoff run signoff/lepvo.toml` on commit
+0c2936e, with the drawn core extracted; doc/datasheet.md gives them again beside every row.
 
 Two planted circuit faults are run by signoff: C4 clocked from clk2 (tests/faults/c4_on_clk2.patch)
 and the output capacitor at half its size in schematic and layout alike
-(tests/faults/cout_half.patch). Both are caught by the ripple row (the same run: 68.4 mV at tt
+(tests/faults/cout_half.patch). Both are caught by the ripple row (that run: 68.4 mV at tt
 for the first, 34.0 mV at fast_hot, 0.75 V for the second, against 25.2 mV without a fault). The
 second moves the model's ripple from 19.2 to 27.5 mV at tt, where the model bench measured 16.3 pF
 on the output (signoff sim of the model bench on a clone of commit 54ba626 with the patch applied
