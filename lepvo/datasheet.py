@@ -12,7 +12,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lepvo import measure
+from lepvo import fit, measure, model
 from lepvo.rawfile import WaveformError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -261,6 +261,15 @@ def bench_runs(bench, run=RUN):
             raise DatasheetError(f"{log} holds no figures")
         found[log.parent.name] = figures
     return found
+
+
+def model_at(corner, run=RUN):
+    """The model bench's figures at one corner of the sign-off run."""
+    runs = bench_runs("model", run)
+    matches = [figures for folder, figures in runs.items() if folder.split("_vdd_")[0] == corner]
+    if len(matches) != 1:
+        raise DatasheetError(f"{len(matches)} model runs at {corner}, not one")
+    return matches[0]
 
 
 def compare_runs(folder=COMPARE):
@@ -692,11 +701,18 @@ def render(rows, corners, results, record, report, core_extracted, load, load_re
     add("")
     add(f"tt, 0.6 V, extracted core, load sweep ({load_record['command']}):")
     add("")
-    add("| load | output | efficiency | input current | ripple | start-up |")
-    add("|---|---|---|---|---|---|")
+    tt_model = _by_corner(models["model"], ["tt"])["tt"] if models else None
+    add("| load | output | model | efficiency | input current | ripple | start-up |")
+    add("|---|---|---|---|---|---|---|")
     for point in load:
-        add(f"| {point['iload'] * 1e6:g} uA | {point['vout_v']:.3f} V | {point['efficiency_pct']:.1f} % | "
+        predicted = ("" if tt_model is None else
+                     f"{model.vout(fit.pump_from_printed(tt_model, point['iload'])):.3f} V")
+        add(f"| {point['iload'] * 1e6:g} uA | {point['vout_v']:.3f} V | {predicted} | {point['efficiency_pct']:.1f} % | "
             f"{point['iin_ua']:.1f} uA | {point['ripple_mv']:.1f} mV | {point['startup_us']:.1f} us |")
+    if tt_model is not None:
+        add("")
+        add("The model column is lepvo/model.py with the parameters that the model bench printed at tt in the "
+            "sign-off run, at each load; only its 5 uA point is held to the transistors by a row.")
     add("")
     add("### Output against supply")
     add("")

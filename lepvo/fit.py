@@ -33,10 +33,7 @@ def parameters(signoff, folder, vdd):
     figures = {"c_pf": sum(caps.c) / len(caps.c) * 1e12, "ms_r_ohm": ms.r, "ms_vth_v": ms.vth,
                "mo_r_ohm": mo.r, "mo_vth_v": mo.vth, "mo_drive_v": mo.vgs, "cout_pf": caps.c_out * 1e12,
                "unloaded_vout_v": unloaded.vout, "unloaded_drift_mv_per_us": unloaded.drift_mv_per_us}
-    for k, stage in enumerate(stages, 1):
-        figures[f"c{k}_pf"] = stage.c * 1e12
-        figures[f"cs{k}_pf"] = stage.cs * 1e12
-        figures[f"q{k}_fc"] = stage.q * 1e15
+    figures.update(printed(pump))
     return pump, figures
 
 
@@ -53,3 +50,41 @@ def transistor_pump(signoff, folder, vdd, stop=30e-6):
                                    window=(stop - 10e-6, stop - 5e-6))
     figures["drift_mv_per_us"] = (figures["vout_v"] - earlier["vout_v"]) / 5 * 1e3
     return figures, measure.ripple_spectrum(time, waves["v(out)"], window=window)
+
+
+# the model's parameters as the model bench prints them: name, Pump or Stage field, scale to its unit
+PRINTED = {"vin_v": ("vin", 1), "f_mhz": ("f", 1e-6), "t_on_ns": ("t_on", 1e9), "c_out_total_pf": ("c_out", 1e12),
+           "r_out_ohm": ("r_out", 1), "vov_out_v": ("vov_out", 1), "t_on_out_ns": ("t_on_out", 1e9),
+           "d_out_mv": ("d_out", 1e3)}
+PRINTED_STAGE = {"c{k}_pf": ("c", 1e12), "cs{k}_pf": ("cs", 1e12), "r{k}_ohm": ("r", 1), "vov{k}_v": ("vov", 1),
+                 "q{k}_fc": ("q", 1e15)}
+
+
+def printed(pump):
+    """The model's parameters in the units that the model bench prints."""
+    figures = {name: getattr(pump, field) * scale for name, (field, scale) in PRINTED.items()}
+    for k, stage in enumerate(pump.stages, 1):
+        for name, (field, scale) in PRINTED_STAGE.items():
+            figures[name.format(k=k)] = getattr(stage, field) * scale
+    return figures
+
+
+def pump_from_printed(figures, i_load):
+    """The model again from the figures that the model bench printed, at another load current."""
+    missing = [name for name in PRINTED if name not in figures]
+    stages, k = [], 1
+    while f"c{k}_pf" in figures:
+        fields = {}
+        for name, (field, scale) in PRINTED_STAGE.items():
+            key = name.format(k=k)
+            if key not in figures:
+                missing.append(key)
+                continue
+            fields[field] = figures[key] / scale
+        if len(fields) == len(PRINTED_STAGE):
+            stages.append(model.Stage(**fields))
+        k += 1
+    if missing or not stages:
+        raise ValueError(f"the model bench's figures lack {', '.join(missing) or 'every stage'}")
+    values = {field: figures[name] / scale for name, (field, scale) in PRINTED.items()}
+    return model.Pump(i_load=i_load, stages=tuple(stages), **values)

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from lepvo import datasheet, measure, rawfile  # noqa: E402
+from lepvo import datasheet, fit, measure, model, rawfile  # noqa: E402
 from lepvo.datasheet import DatasheetError  # noqa: E402
 from lepvo.rawfile import WaveformError  # noqa: E402
 
@@ -64,10 +64,14 @@ def marked(axes, x, y, points, colour, marker="o", label=None):
         axes.plot(x[late], y[late], marker, color=colour, markerfacecolor="white", linestyle="none")
 
 
-def load_plot(points, record):
+def load_plot(points, record, model_figures=None):
     load = np.array([point["iload"] for point in points]) * 1e6
     figure, (output, efficiency) = plt.subplots(1, 2, figsize=SIZE)
-    marked(output, load, [point["vout_v"] for point in points], points, "tab:blue")
+    marked(output, load, [point["vout_v"] for point in points], points, "tab:blue", label="transistor pump")
+    if model_figures is not None:
+        currents = np.linspace(load.min(), load.max(), 50)
+        predicted = [model.vout(fit.pump_from_printed(model_figures, current * 1e-6)) for current in currents]
+        output.plot(currents, predicted, "--", color="tab:purple", label="model, parameters of the model bench at tt")
     output.axhline(2.0, color="grey", linestyle=":", label="2.0 V at 5 uA, the typical output limit")
     output.set_xlabel("load current (uA)")
     output.set_ylabel("output (V)")
@@ -138,7 +142,7 @@ def main():
         names = [corner["name"] for corner in corners]
         startup_plot(names, record)
         load, load_record, _ = datasheet.sweep_points("load")
-        load_plot(load, load_record)
+        load_plot(load, load_record, datasheet.model_at("tt"))
         supply, supply_record, _ = datasheet.sweep_points("supply")
         supply_plot(supply, supply_record)
         values = datasheet.read_values(datasheet.RUN / "spec" / "values.csv")
@@ -148,7 +152,7 @@ def main():
         if missing:
             raise DatasheetError(f"the sign-off run's values.csv has no ripple at {', '.join(missing)}: run make datasheet-run")
         ripple_plot(runs, record, ripple)
-    except DatasheetError as error:
+    except (DatasheetError, ValueError) as error:
         print(f"make datasheet: {error}", file=sys.stderr)
         return 1
     return 0

@@ -270,3 +270,18 @@ def test_mismatch_header_switches_mismatch_on(tmp_path):
     header.write_text("* tt\n.param MC_PR_SWITCH=0\n")
     with pytest.raises(deck.DeckError):
         blocks.mismatch_header(FakeSignoff(header), tmp_path)
+
+
+# the model from the model bench's printed figures
+def test_printed_parameters_give_the_model_again():
+    from lepvo import fit
+    stage = model.Stage(c=31.7e-12, cs=0.26e-12, r=290.0, vov=0.68, q=0.6e-12)
+    pump = model.Pump(vin=0.6, f=5e6, i_load=5e-6, stages=(stage, stage, stage), t_on=90e-9, c_out=52e-12,
+                      r_out=250.0, vov_out=0.33, t_on_out=77e-9, d_out=0.002)
+    shown = {name: float(f"{value:.6g}") for name, value in fit.printed(pump).items()}
+    again = fit.pump_from_printed(shown, 5e-6)
+    assert model.vout(again) == pytest.approx(model.vout(pump), abs=1e-6)
+    assert model.vout(fit.pump_from_printed(shown, 10e-6)) < model.vout(again) - 0.05
+    del shown["q2_fc"]
+    with pytest.raises(ValueError):
+        fit.pump_from_printed(shown, 5e-6)
