@@ -30,6 +30,7 @@ MODEL_BENCHES = ("model", "yield")
 MODEL_FIGURES = ("vout_v", "transistor_vout_v", "error_mv", "equation7_v", "q1_fc", "q2_fc", "q3_fc", "c_pf",
                  "cs1_pf", "cs2_pf", "cs3_pf", "ms_r_ohm", "mo_r_ohm", "ripple_mv", "transistor_ripple_mv",
                  "noise_estimate_uv", "ripple_line_estimate_mv", "ripple_rms_estimate_mv")
+YIELD_VDD = 0.5
 YIELD_FIGURES = ("yield_pct", "draws", "vout_nominal_v", "vout_mean_v", "vout_sigma_mv", "vout_lowest_v",
                  "ms_sigma_vth_mv", "mo_sigma_vth_mv", "c_sigma_pct", "transistor_vout_v",
                  "transistor_drift_mv_per_us")
@@ -868,6 +869,13 @@ def model_section(models, corner_names):
     row("transistor pump at 55 to 60 us (extracted core)", "transistor_vout_v", 1, 3, "V", yield_runs)
     row("its drift", "transistor_drift_mv_per_us", 1, 2, "mV/us", yield_runs)
     add("")
+    floor = measure.START_FLOOR_VIN * YIELD_VDD
+    stopped = [name for name in corner_names if yield_runs[name]["transistor_vout_v"] < floor]
+    if stopped:
+        add(f"At {', '.join(stopped)} the transistor pump does not start at {YIELD_VDD:g} V (its output stays "
+            f"below {measure.START_FLOOR_VIN:g} times the supply), so the model's yield there is that of a pump "
+            "that runs, not of this design as drawn.")
+        add("")
     return out
 
 
