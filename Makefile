@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 # the Python that draws the layout: it needs KLayout's module (pydeps installs it where missing)
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: typ corners block crossings test check cases pydeps layout layout-png pex model yield compare datasheet \
+.PHONY: typ corners block crossings test check cases pydeps layout layout-png pex model yield compare budget datasheet \
 	datasheet-run datasheet-check
 
 # install the Python packages that the measurement and its tests import, where missing
@@ -103,6 +103,22 @@ compare: pydeps layout
 	for view in schematic extracted; do \
 		echo "== compare at tt, 0.6 V, 5 uA, $$view core (build/compare/$$view)"; \
 		grep -E '^ *(pmos|nmos|loss)_[a-z_]+ = ' build/compare/$$view/spec/compare/*/command.log; \
+	done; status=0; $(RUN_END)
+
+# where the input charge goes at typical, 0.6 V and 5 uA: each block's mean current on its own supply branch,
+# the core's supply devices by group, the transfer switches' forward and returned charge, the final clock
+# stages' crowbar and each clock's charge beyond the load's share; on the extracted core, then on its schematic
+budget: pydeps layout
+	@mkdir -p build/budget; set -e -o pipefail; record=build/budget/budget.run; command="make budget"; \
+	$(RUN_RECORD); for view in extracted schematic; do \
+		flag=$$([ $$view = schematic ] && echo --schematic || true); \
+		echo "== budget, $$view core"; \
+		$(SIGNOFF) sim $(CONFIG) budget --corner tt --at vdd=0.6 --samples 0 $$flag --out build/budget/$$view \
+			2>&1 | tee build/budget/$$view.log; \
+	done; \
+	for view in extracted schematic; do \
+		echo "== charge budget at tt, 0.6 V, 5 uA, $$view core (build/budget/$$view)"; \
+		grep -E '^ *[a-z0-9_]+ = ' build/budget/$$view/spec/budget/*/command.log; \
 	done; status=0; $(RUN_END)
 
 # the model against the transistor pump at every corner, 0.6 V and 5 uA: block benches give its
