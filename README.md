@@ -77,6 +77,75 @@ the slow_cold rows and the forward body bias stay open.
 30 mV that the ripple row holds at each corner's own supply (25.2 mV at 0.75 V); it is listed
 with the crossings.
 
+### Charge budget
+
+Where the input charge goes at tt, 0.6 V and 5 uA, from `make budget` on commit e925511 (run record
+build/budget/budget.run; the tree's uncommitted changes were in documents only, none in cells/ or
+layout/): the budget bench (benches/budget.py, no row judges it) runs the pump bench's deck with
+each block of the top cell on its own zero-volt supply branch and, inside the core, stage 1's input
+devices (MD1, MS1), each final clock stage's PMOS and every other PMOS on vin (by the clock that it
+drives) on branches of their own, found by their terminals. Mean currents over 25 to 30 us, first
+with the extracted core, then with the core's schematic (`--schematic`, the core flattened):
+
+| branch | extracted core | schematic core |
+|---|---|---|
+| supply, mean | 44.53 uA | 37.21 uA |
+| ideal, (N+1) times the load | 20.00 uA | 20.00 uA |
+| lepvo_clkgen | 0.27 uA | 0.28 uA |
+| lepvo_drv1 | 2.96 uA | 2.50 uA |
+| lepvo_drv2 | 2.99 uA | 2.47 uA |
+| lepvo_kill (xa1, clk3's) | 0.16 uA | 0.14 uA |
+| lepvo_kill (xa2, clk5's) | 0.16 uA | 0.14 uA |
+| lepvo_core | 37.98 uA | 31.69 uA |
+| in the core: stage 1's input devices | 5.49 uA | 5.39 uA |
+| in the core: clk1's final PMOS | 18.07 uA | 15.44 uA |
+| in the core: clk2's final PMOS | 11.59 uA | 8.97 uA |
+| in the core: clk3's final PMOS (kill of MS1, MS3) | 1.56 uA | 1.04 uA |
+| in the core: the clk4 driver's PMOS | 0.82 uA | 0.52 uA |
+| in the core: clk5's final PMOS (kill of MS2) | 0.95 uA | 0.71 uA |
+| in the core: the rest | -0.49 uA | -0.39 uA |
+| sum of the block branches | 44.53 uA | 37.21 uA |
+
+Charge a cycle (200 ns), by node and by cause. A switch's forward and returned charge are its
+channel current's ([id]) two directions, the direction taken from its terminal voltages; a clock's
+charge is what its final PMOS takes from vin, the load's share is the load's 5 uA for each pumping
+node on that clock (clk1: n1 and n3; clk2: n2), and the crowbar is the integral of the lesser of the
+final PMOS's and NMOS's currents while both conduct through:
+
+| node, cause | extracted core | schematic core |
+|---|---|---|
+| MS1 (vin to n1), forward / returned | 1293 / 195 fC | 1102 / 25 fC |
+| MS2 (n1 to n2), forward / returned | 1338 / 0.1 fC | 1257 / 1.7 fC |
+| MS3 (n2 to n3), forward / returned | 1495 / 9.4 fC | 1388 / 0.0 fC |
+| MO (n3 to out), forward / returned | 1200 / 39 fC | 1170 / 32 fC |
+| clk1: charge, load's share, excess | 3614, 2000, 1614 fC | 3088, 2000, 1088 fC |
+| clk1: crowbar, in the excess | 54 fC | 388 fC |
+| clk2: charge, load's share, excess | 2318, 1000, 1318 fC | 1793, 1000, 793 fC |
+| clk2: crowbar, in the excess | 51 fC | 160 fC |
+
+With the extracted core the 24.5 uA beyond (N+1)I is: the two clocks' excess 14.7 uA (8.1 and
+6.6 uA, of which 0.5 uA is crowbar), the ph1 and ph2 pre-drivers 6.0 uA, the kill clocks (their
+pre-drivers and final PMOS) and the clk4 driver's PMOS 3.7 uA, stage 1 beyond the load 0.5 uA, the clock generator
+0.3 uA, and the rest of the core -0.5 uA. The extraction adds 7.3 uA to the schematic's supply
+current, 5.3 uA of it in the two clocks' final PMOS, and raises MS1's returned charge from 25 to
+195 fC a cycle; the schematic's clock stages cross-conduct more (388 against 54 fC on clk1). The
+block branches add up to the supply current within 0.004 uA in both runs. The extracted run's
+supply current is 0.05 uA above the pump bench's (44.48 uA, 41.90 % against 41.84 % here), most
+likely because the branches' extra nodes change ngspice's time steps; on the schematic the two
+benches agree within 0.003 uA.
+
+What the bench does not split: a clock's excess beyond its crowbar (the pumping capacitors' bottom
+plates and the clock net's wiring, its coupling to the other clock, the final devices' junctions,
+the gates and capacitors on the clock besides the pumping ones, such as C5, C6 and the clk4
+driver's gates, and the extra transfers that returned charge costs); which clock pays for a
+switch's returned charge; the switches' gate and junction charge, which is not in [id]; the
+inside of the pre-drivers, the clock generator and the kill pre-drivers, each one figure; and the
+rest of the core, one figure for stage 1's gate drive and well devices and the wiring on vin. That
+rest is negative, so those devices give back to vin more than they take from it, which fits MN1
+discharging into vin the gate charge of MS1 that MP1 took from n2. The load's share is the sink's mean current;
+what the output capacitors and the n5, n6 pair draw through MO is not taken from it, so MO's net
+forward charge is 1161 fC, not 1000 fC.
+
 ## Model
 
 lepvo/model.py is a model of the loaded output: equation (7) of the published design ("An
@@ -147,6 +216,7 @@ $PYTHON_EXE where it is set, else python3). Run these from the project's root:
 | `make model` | runs the model bench at every corner at 0.6 V: block benches give the model its parameters, and the whole pump runs beside it with the extracted core (build/model/) |
 | `make yield VIN=0.5` | runs the model's mismatch Monte Carlo at every corner, 10,000 draws from a fixed seed (build/yield/) |
 | `make compare` | runs the pump with the PMOS output switch and with an NMOS diode in its place (cells/lepvo_output_nmos.spice) at tt and 0.6 V, on the core's schematic and extracted, into build/compare/, and prints both pumps' loss against (N+1)Vin |
+| `make budget` | runs the charge budget bench at tt and 0.6 V on the extracted core, then on the core's schematic, into build/budget/: each block's and each supply device group's mean current, the transfer switches' forward and returned charge and the final clock stages' crowbar |
 | `make layout` | draws the core into build/gds/lepvo_core.gds; `make layout-png` redraws doc/layout.png |
 | `make pex` | DRC, LVS and extraction of the core, and its own bench at every corner (signoff/lepvo_core.toml) |
 | `make datasheet-run` | runs `signoff run signoff/lepvo.toml -j 2` (DATASHEET_JOBS=N for more cores) and records its commit in build/datasheet/signoff.run |
