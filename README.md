@@ -123,16 +123,16 @@ final PMOS's and NMOS's currents while both conduct through:
 | clk2: charge, load's share, excess | 2318, 1000, 1318 fC | 1793, 1000, 793 fC |
 | clk2: crowbar, in the excess | 51 fC | 160 fC |
 
-With the extracted core the 24.5 uA beyond (N+1)I is: the two clocks' excess 14.7 uA (8.1 and
-6.6 uA, of which 0.5 uA is crowbar), the ph1 and ph2 pre-drivers 6.0 uA, the kill clocks (their
-pre-drivers and final PMOS) and the clk4 driver's PMOS 3.7 uA, stage 1 beyond the load 0.5 uA, the clock generator
-0.3 uA, and the rest of the core -0.5 uA. The extraction adds 7.3 uA to the schematic's supply
-current, 5.3 uA of it in the two clocks' final PMOS, and raises MS1's returned charge from 25 to
-195 fC a cycle; the schematic's clock stages cross-conduct more (388 against 54 fC on clk1). The
-block branches add up to the supply current within 0.004 uA in both runs. The extracted run's
-supply current is 0.05 uA above the pump bench's (44.48 uA, 41.90 % against 41.84 % here), most
-likely because the branches' extra nodes change ngspice's time steps; on the schematic the two
-benches agree within 0.003 uA.
+With the extracted core the 24.5 uA beyond (N+1)I is: the two clocks' excess 14.7 uA (8.1 and 6.6
+uA, of which 0.5 uA is crowbar), the ph1 and ph2 pre-drivers 6.0 uA, the kill clocks (their
+pre-drivers and final PMOS) and the clk4 driver's PMOS 3.7 uA, stage 1 beyond the load 0.5 uA, the
+clock generator 0.3 uA, and the rest of the core -0.5 uA. The extraction adds 7.3 uA to the
+schematic's supply current, 5.3 uA of it in the two clocks' final PMOS, and raises MS1's returned
+charge from 25 to 195 fC a cycle; the schematic's clock stages cross-conduct more (388 against 54 fC
+on clk1). The block branches add up to the supply current within 0.004 uA in both runs. The
+extracted run's supply current is 0.05 uA above the pump bench's (44.48 uA, 41.90 % against 41.84 %
+here), most likely because the branches' extra nodes change ngspice's time steps; on the schematic
+the two benches agree within 0.003 uA.
 
 What the bench does not split: a clock's excess beyond its crowbar (the pumping capacitors' bottom
 plates and the clock net's wiring, its coupling to the other clock, the final devices' junctions,
@@ -142,9 +142,9 @@ switch's returned charge; the switches' gate and junction charge, which is not i
 inside of the pre-drivers, the clock generator and the kill pre-drivers, each one figure; and the
 rest of the core, one figure for stage 1's gate drive and well devices and the wiring on vin. That
 rest is negative, so those devices give back to vin more than they take from it, which fits MN1
-discharging into vin the gate charge of MS1 that MP1 took from n2. The load's share is the sink's mean current;
-what the output capacitors and the n5, n6 pair draw through MO is not taken from it, so MO's net
-forward charge is 1161 fC, not 1000 fC.
+discharging into vin the gate charge of MS1 that MP1 took from n2. The load's share is the sink's
+mean current; what the output capacitors and the n5, n6 pair draw through MO is not taken from it,
+so MO's net forward charge is 1161 fC, not 1000 fC.
 
 ## Model
 
