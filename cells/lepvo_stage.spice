@@ -7,11 +7,11 @@
 .subckt lepvo_stage prev node next clk kclk pw nwp vss
 * transfer path
 XMD prev prev node pw sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 10 um: start-up path beside MS, about 3 uA at Vgs = Vin at slow_cold
-XMS prev g node pw sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 10 um: with its gate about 2 Vin over node at tt it passes the 1.2 pC transfer well inside the phase; its gate charge goes to prev every cycle (30 um gave 38.2 % efficiency, 10 um 41.9 %, tt, schematic)
+XMS prev g node pw sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 10 um: with its gate about 2 Vin over node at tt it passes the 1.2 pC transfer well inside the phase; its gate charge goes to prev every cycle (30 um gave 38.2 % efficiency and 10 um 41.9 % at tt, on the schematic before the bootstrapped clocks)
 
 * gate drive of MS
 XMN g u prev pw sky130_fd_pr__nfet_01v8_lvt L=0.5 W=30 nf=6 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 30 um: W/L 60, twenty times MP's, so g falls towards prev inside the one-stage kill advance while MP turns off
-XMP g u next nwp sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: charges the MS gate (about 0.05 pF) from next well inside the transfer phase (2 um gave 41.9 % efficiency, 1 um 42.1 %, tt, schematic)
+XMP g u next nwp sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: charges the MS gate (about 0.05 pF) from next well inside the transfer phase (2 um gave 41.9 % efficiency and 1 um 42.1 % at tt, on the schematic before the bootstrapped clocks)
 
 * n-well of MP: the higher of next and g, MP's own two terminals
 * MN holds g at prev, which can sit above next's low level while the pump starts, and a late kill lets

@@ -379,3 +379,88 @@ Started from rough levels, the loaded core on ideal clocks gave 2.168 V at 8 us 
 20 us (tt, 0.6 V, extracted core), against 2.236 V from the whole pump. The unloaded run that gives
 the model its node losses now lasts 20 us and prints the output's drift over its last 4 us (0.03 to
 0.11 mV/us at 0.6 V).
+
+What holds the extracted pump down at slow_cold
+-----------------------------------------------
+The review of the drawn core localised the low state with signoff's own pump deck at slow_cold,
+0.55 V (extracted core), each run replacing one element by an ideal driver of the same logic, a B
+source through 300 ohm (Lepvo plan review, section Review of the drawn core, the model and the
+datasheet). Output at 30 us:
+
+==========================================================  =========================
+change in the copy                                           out at 30 us
+==========================================================  =========================
+none                                                         0.042 V
+kill clocks at 2 Vin, or released after the other clock      0.056 to 0.060 V
+has risen, or both
+clk4 from an ideal driver of lepvo_drv4's logic, Vin swing   0.99 V
+the same, 2 Vin swing                                        1.61 V
+clk4 at 2 Vin and 0.2 pF kicks of 2 Vin on each MS gate      1.97 V (90 % at about 20 us)
+the same with 0.5 pF kicks                                   1.95 V (90 % at about 14 us)
+==========================================================  =========================
+
+Two runs of this work on copies of the same decks (signoff sim of the pump bench on commit aa8068e
+at slow_cold, 0.55 V and tt, 0.6 V, extracted core) confirm the split: with only clk4's pull-down
+replaced by one 10 um NMOS whose gate is an ideal 2 Vin copy of lepvo_drv4's logic the output
+reaches 1.075 V, and with ideal 2 Vin kicks of 0.2 pF in phase with clk2 (MS1, MS3) and clk1 (MS2)
+added it starts in 22.7 us and gives 1.951 V, at 40.3 % efficiency at tt instead of 41.5 %. So
+MO's gate drive (clk4) and the transfer switches' gate drive while the pump starts hold it down,
+and the kill timing does not.
+
+Start-up drive for MO and the transfer switches
+-----------------------------------------------
+Nine circuits for the two drives were tried on copies of the decks above: the change was added to
+the extracted core as schematic devices on its nets, so each figure is from the extracted core plus
+schematic additions. None is kept, because none meets both the slow_cold rows and the 40 %
+efficiency row at tt.
+
+==============================================================  ===============  ===========
+attempt                                                          slow_cold,       tt
+                                                                 0.55 V           efficiency
+==============================================================  ===============  ===========
+kicks of 0.2 to 0.6 pF from clk2 (MS1, MS3) and clk1 (MS2),      0.13 to 0.15 V   38.1 %
+Vin swing, with the ideal clk4 gate above
+kicks of 0.1 and 0.2 pF from pd1 and pd2                          0.11, 0.07 V     39.9, 30.9 %
+kick outputs sharing a pre-driver's boost node x                  0.37 to 0.51 V   32.8, 34.7 %
+kick drivers of their own, from the phase chains' early taps     0.34 to 0.39 V   37.9 %
+clk4 with a bootstrapped NMOS gate after a Vin NAND of clk1 and   0.03 V           39.8 %
+early2 (pre-driver)
+clk4 pull-down in series: gates pd2 and q (vin plus clk1)         0.97 to 1.06 V   38.7, 37.7 %
+clock-coupled boost nodes (x = vin plus the clock), switched      0.92 V           37.7 %
+2 Vin kicks of 0.2 pF, clk4 gated by the clk1 kick and pd2
+the same with the reset devices' p-wells on vin                   1.04 V           37.5 %
+the same with the reset devices cross-coupled                     1.48 V, 25.1 us  36.9 %
+==============================================================  ===============  ===========
+
+The causes, one per line of the table:
+
+- A kick of Vin swing only moves each gate about its own mean level, and that level falls: MN_k,
+  which should restore g_k to prev, takes its gate from u_k, and u_k swings between about 0 and
+  0.5 V while the pump starts (MU is far too weak at slow_cold), so g_1 rested at 0.1 to 0.2 V
+  instead of vin. The kicks also cost 3.4 points at tt, because each gate swings 2 to 3 Vin while
+  the kick swings Vin.
+- A kick from pd1 or pd2 loads the bootstrap: pd1 fell from 0.93 V to 0.70 V at slow_cold.
+- A second output on a pre-driver's boost node loads its chain: lepvo_drv1's pu1 was released 3 ns
+  late at tt and clk1's final stage conducted through both devices, 27 to 29 uA instead of 19 uA
+  (budget branches of the debug run).
+- Kick drivers fed from the phase chains end their kick about 50 ns before the transfer clock falls
+  at slow_cold, because the clock lags its phase by the driver's six stages, and reach only 1.2 Vin.
+- The Vin NAND of the clk4 pre-driver took 45 ns to fall at slow_cold, so the bootstrapped gate
+  reached 0.37 V inside clk4's window.
+- A gate node q that rests at vin while clk1 is low gives the series NMOS Vin of drive before clk1
+  rises at tt, and MO returns 232 fC a cycle.
+- Boost nodes that rest at vin are reset through an NMOS whose source is vin: with the body on vss
+  they rested at 0.28 to 0.48 V at slow_cold, and only the cross-coupled reset in a p-well on vin
+  held them. The best circuit then starts in 25.1 us (limit 20 us), and its boost nodes and
+  kicks cost 5 points at tt: the clk4 part alone gives 38.4 %, the kicks and boost nodes alone
+  38.4 % (MS3 then returns 132 fC a cycle against the plan's 50 fC, and each boost capacitor loads
+  its clock).
+
+A strong pull-down on clk4 alone does not give MO its drive. With the clock-coupled clk4 and no kicks,
+at 16 us n4 swings between 0 and 0.53 V and n3's high level is 0.44 V (debug run, slow_cold, 0.55 V),
+so MO's source-to-gate voltage is at most 0.44 V, under the lvt PMOS threshold there: clk4 brings n4
+to 0 V quickly, but n4 cannot go below it while n3 is this low. MO needs n3 higher (the kicks on the
+transfer switches) or clk4 swinging further (2 Vin gave 1.61 V in the review's runs).
+
+The next steps are a start-up drive that is switched off once the output is up, and the efficiency
+that the charge budget (README, section Results) shows can be won back in the final clock stages.

@@ -300,37 +300,37 @@ into the pump. Its cases, with what was built and run for each:
      - The kill clocks switch at Vin while the clocks are driven harder, so the kill can come late against the clock edges.
      - medium
      - The kill clocks keep their one-stage advance from the phase chain; returned charge is measured on the switches bench.
-     - Pump bench, slow_cold, 0.55 V: extracted core 0.042 V, no start (missed, listed); schematic core 1.921 V in 19.9 us (build/review_final/pump_schematic_slow_cold_0v55).0
+     - Ideal kill clocks at 2 Vin, or released only after the other clock has risen, leave the extracted pump at 0.056 to 0.060 V at slow_cold, 0.55 V (review of the drawn core, F6): the kill timing is not what holds the pump down. The returned charge at slow_cold stays listed (returned-charge).
    * - B11
      - clk4 rises late against clk1's fall with an 80 um MO on C4.
      - medium
      - lepvo_drv4 drives C4 (2 pF) from early, one driver stage before clk1 falls.
-     - Pump bench, slow_cold, 0.55 V: extracted core 0.042 V, no start (missed, listed); schematic core 1.921 V in 19.9 us (build/review_final/pump_schematic_slow_cold_0v55).1
+     - MO returns 220 fC a cycle at fast_hot, 0.75 V and 714 fC at fast_hot, 0.55 V against 20 fC (pump bench, extracted core): listed (returned-charge).
    * - B12
      - clk4 falls early at ff and 70 C, before clk1 has risen, so MO conducts backwards.
      - medium
      - clk4 is the NAND of clk1 and early, so it falls only after clk1 has crossed the NAND's threshold.
-     - Pump bench, slow_cold, 0.55 V: extracted core 0.042 V, no start (missed, listed); schematic core 1.921 V in 19.9 us (build/review_final/pump_schematic_slow_cold_0v55).2
+     - As B11: MO's returned charge at fast_hot is listed (returned-charge); ripple 25.2 mV at fast_hot, 0.75 V (sign-off run on commit 0c2936e).
    * - B13
      - MO (80 um) leaks at ff and 70 C while it should be off.
      - medium
      - None beyond V4's window; judged by the ripple and vout rows at fast_hot.
-     - Pump bench, slow_cold, 0.55 V: extracted core 0.042 V, no start (missed, listed); schematic core 1.921 V in 19.9 us (build/review_final/pump_schematic_slow_cold_0v55).3
+     - Ripple 25.2 mV and output 2.762 V at fast_hot, 0.75 V (sign-off run on commit 0c2936e); 34.3 mV at fast_hot, 0.55 V, listed with the crossings.
    * - B14
      - Wiring at the core's boundary loads the boosted nets (pu1, pd1, pu2, pd2) and takes away boost.
      - medium
-     - Pump bench, slow_cold, 0.55 V: extracted core 0.042 V, no start (missed, listed); schematic core 1.921 V in 19.9 us (build/review_final/pump_schematic_slow_cold_0v55).4fix
-     - Pump bench, slow_cold, 0.55 V: extracted core 0.042 V, no start (missed, listed); schematic core 1.921 V in 19.9 us (build/review_final/pump_schematic_slow_cold_0v55).4
+     - The bootstraps were sized for the extracted load (lepvo_drv2: MHn 6 um at L 0.35 um, CX 1 pF).
+     - pd1 reaches 0.995 V at slow_cold, 0.55 V with the extracted core, against 0.80 V before (debug run, design notes, entry Bootstrap node x of lepvo_drv2 rested below vin).
    * - B15
      - The pre-drivers' added current leaves little efficiency margin once the core is extracted.
      - medium
      - Every added current is in the pump bench's input current.
-     - Pump bench, slow_cold, 0.55 V: extracted core 0.042 V, no start (missed, listed); schematic core 1.921 V in 19.9 us (build/review_final/pump_schematic_slow_cold_0v55).5
+     - Efficiency 41.9 % and input current 44.5 uA at tt, 0.6 V, extracted core (sign-off run on commit 0c2936e); the charge budget bench splits the input current by block (README, section Results).
    * - B16
      - In the dead time both devices of a clock are off and the clock floats.
      - low
      - The dead time is a few ns at tt; the floating clock is held by its capacitors.
-     - Pump bench, slow_cold, 0.55 V: extracted core 0.042 V, no start (missed, listed); schematic core 1.921 V in 19.9 us (build/review_final/pump_schematic_slow_cold_0v55).6
+     - Stress bench, slow_cold, 0.75 V, schematic core: clk2 fell 0.30 V below vss in the dead time; a clamp that held it broke the supply step and was taken out (design notes, entry clk2 pulled below vss in the dead time). Part of the listed body_bias.
    * - B17
      - A clock parked in one state leaves a bootstrapped gate to leak away.
      - low
@@ -340,4 +340,38 @@ into the pump. Its cases, with what was built and run for each:
      - More devices make each pump run slower.
      - low
      - Only the nodes that the measurement needs are saved.
-     - Pump bench, slow_cold, 0.55 V: extracted core 0.042 V, no start (missed, listed); schematic core 1.921 V in 19.9 us (build/review_final/pump_schematic_slow_cold_0v55).8
+     - One 30 us pump run with the extracted core takes about 37 s of CPU on one thread (signoff sim, slow_cold, 0.55 V, on commit aa8068e).
+
+Review of the drawn core
+------------------------
+
+The extracted pump was run at slow_cold, 0.55 V from signoff's own pump deck, each time with one
+element of the extracted core replaced by an ideal driver of the same logic (Lepvo plan review,
+section Review of the drawn core, the model and the datasheet). The design notes give the runs
+(entries What holds the extracted pump down at slow_cold, and Start-up drive for MO and the
+transfer switches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 26 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built, or reason for none
+     - Run and figure
+   * - F6
+     - The kill clocks' timing was taken as the cause of the low state at slow_cold, 0.55 V; ideal kill clocks at 2 Vin, or released after the other clock has risen, give 0.056 to 0.060 V at 30 us (0.042 V as built).
+     - high
+     - No change to the kill clocks; the causes are F7 and F8. The returned charge at slow_cold stays a budget item.
+     - Review runs above; returned-charge listed.
+   * - F7
+     - clk4 has Vin of gate drive: lepvo_drv4 pulls clk4 down through a series pair of 10 um NMOS at L 0.5 um, about 0.6 uA/um at slow_cold, so MO starves the output. An ideal driver of the same logic gives 0.99 V (Vin swing) to 1.61 V (2 Vin).
+     - high
+     - Not built. Three kinds of clk4 drive were tried: a bootstrapped pre-driver after a Vin NAND (its NAND took 45 ns to fall, 0.03 V), a series pull-down gated by pd2 and a clk1-coupled node (0.97 to 1.06 V, tt 38.7 %), and clock-coupled boost nodes (0.77 V alone, tt 38.4 %). None keeps the 40 % efficiency row at tt.
+     - One 10 um NMOS with an ideal 2 Vin gate of lepvo_drv4's logic: 1.075 V at slow_cold (debug run on commit aa8068e, extracted core). slow_cold rows listed.
+   * - F8
+     - The chain falls below vin while the pump starts, so each MS gate, driven from next's high level, has a diode's drive; with clk4 at 2 Vin the output rises only 56 mV/us.
+     - high
+     - Not built. Kicks of Vin swing move each gate about a falling mean level (MN_k's gate u_k rests between 0 and 0.5 V), kicks from pd1 and pd2 collapse their bootstraps, and the best real 2 Vin kick (clock-coupled boost nodes with a cross-coupled reset) starts in 25.1 us at 36.9 % efficiency at tt.
+     - Ideal 2 Vin kicks of 0.2 pF with the ideal clk4 gate: 1.951 V in 22.7 us at slow_cold, 40.3 % at tt (debug runs on commit aa8068e, extracted core). slow_cold rows and startup_mismatch listed.

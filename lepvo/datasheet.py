@@ -25,6 +25,7 @@ GDS = ROOT / "build" / "gds" / "lepvo_core.gds"
 TOP_CELL = ROOT / "cells" / "lepvo.spice"
 OUTPUT = ROOT / "doc" / "datasheet.md"
 COMPARE = ROOT / "build" / "compare"
+BUDGET = ROOT / "build" / "budget"
 CORE_CELL = "lepvo_core"
 MODEL_BENCHES = ("model", "yield")
 MODEL_FIGURES = ("vout_v", "transistor_vout_v", "error_mv", "equation7_v", "q1_fc", "q2_fc", "q3_fc", "c_pf",
@@ -291,6 +292,34 @@ def compare_runs(folder=COMPARE):
     return record, views
 
 
+BUDGET_BRANCHES = (("clkgen_ua", "lepvo_clkgen"), ("drv1_ua", "lepvo_drv1 (ph1 pre-driver)"),
+                   ("drv2_ua", "lepvo_drv2 (ph2 pre-driver)"), ("kill_xa1_ua", "lepvo_kill of clk3"),
+                   ("kill_xa2_ua", "lepvo_kill of clk5"), ("core_stage1_ua", "core: stage 1's input devices"),
+                   ("core_final_clk1_ua", "core: clk1's final PMOS"), ("core_final_clk2_ua", "core: clk2's final PMOS"),
+                   ("core_pmos_clk3_ua", "core: clk3's final PMOS"), ("core_pmos_clk4_ua", "core: clk4's PMOS"),
+                   ("core_pmos_clk5_ua", "core: clk5's final PMOS"), ("core_rest_ua", "core: the rest"))
+BUDGET_CHARGES = (("ms1", "MS1, vin to n1"), ("ms2", "MS2, n1 to n2"), ("ms3", "MS3, n2 to n3"), ("mo", "MO, n3 to out"))
+
+
+def budget_runs(folder=BUDGET):
+    """make budget's record and each view's figures (extracted and schematic core)."""
+    record = read_record(Path(folder) / "budget.run")
+    views = {}
+    for view in ("extracted", "schematic"):
+        logs = sorted((Path(folder) / view / "spec" / "budget").glob("*/command.log"))
+        if len(logs) != 1:
+            raise DatasheetError(f"{folder}/{view} holds {len(logs)} budget runs, not one: run make budget")
+        figures = printed_figures(_read_text(logs[0], "budget bench log"))
+        needed = ["iin_ua", "ideal_iin_ua", "branch_sum_ua"] + [name for name, _ in BUDGET_BRANCHES] + [
+            f"{switch}_{cause}_fc" for switch, _ in BUDGET_CHARGES for cause in ("forward", "returned")] + [
+            f"{clock}_{part}_fc" for clock in ("clk1", "clk2") for part in ("charge", "load_share", "excess", "crowbar")]
+        missing = [name for name in needed if name not in figures]
+        if missing:
+            raise DatasheetError(f"{logs[0]} lacks {', '.join(missing)}")
+        views[view] = figures
+    return record, views
+
+
 def _need(figures, names, where):
     missing = [name for name in names if name not in figures]
     if missing:
@@ -512,12 +541,13 @@ def write(path=OUTPUT):
     ports = top_ports()
     models = {bench: bench_runs(bench) for bench in MODEL_BENCHES}
     comparison = compare_runs()
+    budget = budget_runs()
     for plot in PLOTS:
         if not (ROOT / "doc" / plot).exists():
             raise DatasheetError(f"doc/{plot} is missing: run make datasheet (layout.png: make layout-png)")
     text = render(rows, corners, results, record, report, core_extracted, load, load_record, load_extracted,
                   supply, supply_record, supply_extracted, (width, height, area, area_source), ports, pending,
-                  tree_state(), models, comparison)
+                  tree_state(), models, comparison, budget)
     Path(path).write_text(text)
     print(f"wrote {Path(path).relative_to(ROOT)}: {len(results)} rows, "
           f"{sum(result.status == 'met' for result in results)} met, "
@@ -546,7 +576,8 @@ def tree_state(root=ROOT):
 
 
 def render(rows, corners, results, record, report, core_extracted, load, load_record, load_extracted,
-           supply, supply_record, supply_extracted, size, ports, pending, generated, models=None, comparison=None):
+           supply, supply_record, supply_extracted, size, ports, pending, generated, models=None, comparison=None,
+           budget=None):
     width, height, area, area_source = size
     signoff_run = run_state(record)
     corner_names = [corner["name"] for corner in corners]
@@ -677,6 +708,8 @@ def render(rows, corners, results, record, report, core_extracted, load, load_re
         out.extend(model_section(models, corner_names))
     if comparison:
         out.extend(comparison_section(*comparison))
+    if budget:
+        out.extend(budget_section(*budget))
 
     # plots
     add("## Plots")
@@ -900,6 +933,39 @@ def comparison_section(record, views):
     add("")
     add("The diode loses one threshold more than the PMOS switch, as equation (6) of the published design "
         "against its equation (7).")
+    add("")
+    return out
+
+
+def budget_section(record, views):
+    """make budget: where the input charge goes at tt, 0.6 V and 5 uA, block by block and switch by switch."""
+    out = []
+    add = out.append
+    names = list(views)
+    add("## Charge budget")
+    add("")
+    add("make budget runs the pump bench's deck at tt, 0.6 V and 5 uA with each block of the top cell, and inside "
+        "the core each group of supply devices, on its own zero-volt supply branch, and integrates each transfer "
+        "switch's channel current in both directions and each final clock stage's crowbar. Mean currents and "
+        f"charges a cycle over 25 to 30 us. Run: {run_state(record)}.")
+    add("")
+    add("| branch | " + " | ".join(f"{name} core" for name in names) + " |")
+    add("|---|" + "---|" * len(names))
+    add("| supply | " + " | ".join(f"{views[name]['iin_ua']:.2f} uA" for name in names) + " |")
+    add("| ideal, (N+1) times the load | " + " | ".join(f"{views[name]['ideal_iin_ua']:.2f} uA" for name in names) + " |")
+    for key, label in BUDGET_BRANCHES:
+        add(f"| {label} | " + " | ".join(f"{views[name][key]:.2f} uA" for name in names) + " |")
+    add("| sum of the block branches | " + " | ".join(f"{views[name]['branch_sum_ua']:.2f} uA" for name in names) + " |")
+    add("")
+    add("| switch or clock, a cycle | " + " | ".join(f"{name} core" for name in names) + " |")
+    add("|---|" + "---|" * len(names))
+    for switch, label in BUDGET_CHARGES:
+        add(f"| {label}: forward / returned | " + " | ".join(
+            f"{views[name][switch + '_forward_fc']:.0f} / {views[name][switch + '_returned_fc']:.0f} fC" for name in names) + " |")
+    for clock in ("clk1", "clk2"):
+        add(f"| {clock}: charge / load's share / excess / crowbar | " + " | ".join(
+            " / ".join(f"{views[name][f'{clock}_{part}_fc']:.0f}" for part in ("charge", "load_share", "excess", "crowbar"))
+            + " fC" for name in names) + " |")
     add("")
     return out
 

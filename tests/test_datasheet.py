@@ -180,3 +180,45 @@ def test_comparison_known_figures(tmp_path):
 def test_comparison_without_a_view_fails(tmp_path):
     with pytest.raises(DatasheetError):
         datasheet.compare_runs(compare_folder(tmp_path, views=("schematic",)))
+
+
+def budget_folder(tmp_path, views=("extracted", "schematic")):
+    record = "command = make budget\ncommit = def5678\ntree = clean\nstarted = s\nexit = 0\nfinished = f\n"
+    (tmp_path / "budget.run").write_text(record)
+    figures = {"iin_ua": 44.53, "ideal_iin_ua": 20, "branch_sum_ua": 44.53, "clkgen_ua": 0.27, "drv1_ua": 2.96,
+               "drv2_ua": 2.99, "kill_xa1_ua": 0.16, "kill_xa2_ua": 0.16, "core_stage1_ua": 5.49,
+               "core_final_clk1_ua": 18.07, "core_final_clk2_ua": 11.59, "core_pmos_clk3_ua": 1.56,
+               "core_pmos_clk4_ua": 0.82, "core_pmos_clk5_ua": 0.95, "core_rest_ua": -0.49,
+               "ms1_forward_fc": 1293.2, "ms1_returned_fc": 195.3, "ms2_forward_fc": 1338.5, "ms2_returned_fc": 0.1,
+               "ms3_forward_fc": 1494.9, "ms3_returned_fc": 9.4, "mo_forward_fc": 1200.2, "mo_returned_fc": 39.2,
+               "clk1_charge_fc": 3613.7, "clk1_load_share_fc": 2000, "clk1_excess_fc": 1613.7, "clk1_crowbar_fc": 53.9,
+               "clk2_charge_fc": 2317.9, "clk2_load_share_fc": 1000, "clk2_excess_fc": 1317.9, "clk2_crowbar_fc": 50.9}
+    for view in views:
+        folder = tmp_path / view / "spec" / "budget" / "tt_vdd_0.6"
+        folder.mkdir(parents=True)
+        scale = 1.0 if view == "extracted" else 0.5
+        (folder / "command.log").write_text(
+            "budget: progress line\n" + "".join(f"{name} = {value * scale:g}\n" for name, value in figures.items()))
+    return tmp_path
+
+
+def test_budget_known_figures(tmp_path):
+    record, views = datasheet.budget_runs(budget_folder(tmp_path))
+    text = "\n".join(datasheet.budget_section(record, views))
+    assert "| core: clk1's final PMOS | 18.07 uA | 9.04 uA |" in text
+    assert "| MS1, vin to n1: forward / returned | 1293 / 195 fC | 647 / 98 fC |" in text
+    assert "| clk2: charge / load's share / excess / crowbar | 2318 / 1000 / 1318 / 51 fC | 1159 / 500 / 659 / 25 fC |" in text
+    assert "def5678" in text
+
+
+def test_budget_without_a_view_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.budget_runs(budget_folder(tmp_path, views=("extracted",)))
+
+
+def test_budget_with_a_missing_figure_fails(tmp_path):
+    folder = budget_folder(tmp_path)
+    log = folder / "schematic" / "spec" / "budget" / "tt_vdd_0.6" / "command.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("ms2_returned_fc")))
+    with pytest.raises(DatasheetError):
+        datasheet.budget_runs(folder)

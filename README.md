@@ -67,11 +67,19 @@ state where every node swings with its clock and about 3 uA reaches the load. Th
 at which slow_cold meets its rows is 0.57 V (2.071 V with a 19.5 us start-up, inside the 20 us
 limit by 0.5 us), and 0.58 V gives 2.127 V in 14.3 us; 0.56 V is still rising through 0.82 V at
 30 us (pump bench, slow_cold, extracted core, signoff sim into build/lowest/). With the core's
-schematic in place of its extraction, slow_cold at 0.55 V gives 1.93 V in 19.5 us. The design
-notes give the analysis and the attempts (the kill clocks' timing at slow_cold and MN1's turn-off);
-the slow_cold rows and the forward body bias stay open.
+schematic in place of its extraction, slow_cold at 0.55 V gives 1.93 V in 19.5 us. Runs with one
+element of the extracted core replaced by an ideal driver show what holds it down: clk4's pull-down
+has only Vin of gate drive, so MO starves the output, and each transfer switch's gate is driven only
+from next's high level, which the load drags below vin while the pump starts; the kill clocks'
+timing is not the cause. With an ideal 2 Vin gate on clk4's pull-down and ideal 2 Vin kicks of
+0.2 pF on the transfer switches' gates the extracted pump starts in 22.7 us. Nine real circuits for
+these two drives were tried; the best starts in 25.1 us but costs 5 points of efficiency at tt
+(36.9 %), so none is built (design notes, entries What holds the extracted pump down at slow_cold
+and Start-up drive for MO and the transfer switches). The slow_cold rows and the forward body bias
+stay open.
 
-`make corners VIN=0.55` on commit 1f828e8 (build/corners/): tt 2.036 V in 9.0 us, fast_hot
+`make corners VIN=0.55` on commit aa8068e (build/corners/, the same figures as on commit 1f828e8;
+the target exits 1 because rows are missed): tt 2.036 V in 9.0 us, fast_hot
 1.972 V in 6.9 us, slow_cold 0.042 V (not started); the 10 seeds at slow_cold give 0.030 to
 0.396 V and none starts within 30 us. At fast_hot and 0.55 V the ripple is 34.3 mV, over the
 30 mV that the ripple row holds at each corner's own supply (25.2 mV at 0.75 V); it is listed
