@@ -90,36 +90,30 @@ layout-png: layout
 pex: layout pydeps
 	$(SIGNOFF) run signoff/lepvo_core.toml
 
+# VIEW_RUNS(bench, first view, second view, figure pattern): run a command bench at tt, 0.6 V on the core's
+# extracted layout and on its schematic into build/BENCH/VIEW, keep a run record, then print its figures
+VIEW_RUNS = @mkdir -p build/$(1); set -e -o pipefail; record=build/$(1)/$(1).run; command="make $(1)"; \
+	$(RUN_RECORD); for view in $(2) $(3); do \
+		flag=$$([ $$view = schematic ] && echo --schematic || true); \
+		echo "== $(1), $$view core"; \
+		$(SIGNOFF) sim $(CONFIG) $(1) --corner tt --at vdd=0.6 --samples 0 $$flag --out build/$(1)/$$view \
+			2>&1 | tee build/$(1)/$$view.log; \
+	done; \
+	for view in $(2) $(3); do \
+		echo "== $(1) at tt, 0.6 V, 5 uA, $$view core (build/$(1)/$$view)"; \
+		grep -E '$(4)' build/$(1)/$$view/spec/$(1)/*/command.log; \
+	done; status=0; $(RUN_END)
+
 # the pump with the PMOS output switch and with an NMOS diode in its place, at typical, on the core's
 # schematic and on its extracted layout; each prints both pumps' loss against (N+1) Vin
 compare: pydeps layout
-	@mkdir -p build/compare; set -e -o pipefail; record=build/compare/compare.run; command="make compare"; \
-	$(RUN_RECORD); for view in schematic extracted; do \
-		flag=$$([ $$view = schematic ] && echo --schematic || true); \
-		echo "== compare, $$view core"; \
-		$(SIGNOFF) sim $(CONFIG) compare --corner tt --at vdd=0.6 --samples 0 $$flag --out build/compare/$$view \
-			2>&1 | tee build/compare/$$view.log; \
-	done; \
-	for view in schematic extracted; do \
-		echo "== compare at tt, 0.6 V, 5 uA, $$view core (build/compare/$$view)"; \
-		grep -E '^ *(pmos|nmos|loss)_[a-z_]+ = ' build/compare/$$view/spec/compare/*/command.log; \
-	done; status=0; $(RUN_END)
+	$(call VIEW_RUNS,compare,schematic,extracted,^ *(pmos|nmos|loss)_[a-z_]+ = )
 
 # where the input charge goes at typical, 0.6 V and 5 uA: each block's mean current on its own supply branch,
 # the core's supply devices by group, the transfer switches' forward and returned charge, the final clock
 # stages' crowbar and each clock's charge beyond the load's share; on the extracted core, then on its schematic
 budget: pydeps layout
-	@mkdir -p build/budget; set -e -o pipefail; record=build/budget/budget.run; command="make budget"; \
-	$(RUN_RECORD); for view in extracted schematic; do \
-		flag=$$([ $$view = schematic ] && echo --schematic || true); \
-		echo "== budget, $$view core"; \
-		$(SIGNOFF) sim $(CONFIG) budget --corner tt --at vdd=0.6 --samples 0 $$flag --out build/budget/$$view \
-			2>&1 | tee build/budget/$$view.log; \
-	done; \
-	for view in extracted schematic; do \
-		echo "== charge budget at tt, 0.6 V, 5 uA, $$view core (build/budget/$$view)"; \
-		grep -E '^ *[a-z0-9_]+ = ' build/budget/$$view/spec/budget/*/command.log; \
-	done; status=0; $(RUN_END)
+	$(call VIEW_RUNS,budget,extracted,schematic,^ *[a-z0-9_]+ = )
 
 # the model against the transistor pump at every corner, 0.6 V and 5 uA: block benches give its
 # parameters, and the whole pump runs beside it with the extracted core (bench model)

@@ -456,6 +456,14 @@ The causes, one per line of the table:
   38.4 % (MS3 then returns 132 fC a cycle against the plan's 50 fC, and each boost capacitor loads
   its clock).
 
+Two further runs bound the next step. Boost capacitors about ten times their load (4.5 and 2.6 pF)
+with 8 um inverters and 16 um kick pull-downs give 1.665, 1.724 and 1.734 V with start-ups of 24.9,
+24.5 and 24.3 us for kicks of 0.2, 0.35 and 0.5 pF (slow_cold, 0.55 V), and 35.7 % at tt with
+0.35 pF, so a stronger kick alone does not reach the 20 us row. Kick capacitors parked on vss, as a
+kick switched off by holding its clock low would leave them, cost 9.7 points at tt (0.2 pF,
+31.9 %) and 5.9 points (0.1 pF, 35.7 %), because each gate then swings its whole 2 to 3 Vin across
+them: a kick that is off in steady state must be disconnected from the gate, not parked.
+
 A strong pull-down on clk4 alone does not give MO its drive. With the clock-coupled clk4 and no kicks,
 at 16 us n4 swings between 0 and 0.53 V and n3's high level is 0.44 V (debug run, slow_cold, 0.55 V),
 so MO's source-to-gate voltage is at most 0.44 V, under the lvt PMOS threshold there: clk4 brings n4

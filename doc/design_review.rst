@@ -375,3 +375,77 @@ transfer switches).
      - high
      - Not built. Kicks of Vin swing move each gate about a falling mean level (MN_k's gate u_k rests between 0 and 0.5 V), kicks from pd1 and pd2 collapse their bootstraps, and the best real 2 Vin kick (clock-coupled boost nodes with a cross-coupled reset) starts in 25.1 us at 36.9 % efficiency at tt.
      - Ideal 2 Vin kicks of 0.2 pF with the ideal clk4 gate: 1.951 V in 22.7 us at slow_cold, 40.3 % at tt (debug runs on commit aa8068e, extracted core). slow_cold rows and startup_mismatch listed.
+
+Review of a proposed start-up drive
+-----------------------------------
+
+One reviewer who got only the specification, the plan, Changes to the plan since its review and a
+description of the best start-up drive of the design notes (entry Start-up drive for MO and the
+transfer switches: clock-coupled boost nodes with a cross-coupled reset, 2 Vin kicks of 0.2 pF on
+the MS gates, clk4's pull-down gated by the clk1 kick and pd2) tried to break it by hand, before it
+is built. It is not built, so no row below has a fix yet; each names the run that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 26 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built, or reason for none
+     - Run and figure
+   * - S1
+     - The drive's own figures miss three rows: 1.48 V at 30 us and a 25.1 us start-up at slow_cold, 0.55 V, and 36.9 % efficiency at tt, 0.6 V; larger kicks do worse (0.35 pF: 1.36 V).
+     - high
+     - Not built; the design notes record it with the other attempts.
+     - Debug runs on commit aa8068e (extracted core with schematic additions); slow_cold rows listed.
+   * - S2
+     - The 40 % row leaves 2.1 uA above today's input current; kicks that fire every cycle cost about 1 pC a cycle through the boost nodes and 0.05 to 0.15 pC a cycle per kick capacitor between next and prev.
+     - high
+     - Proposed: enable the kicks only while the output is low; clk4 then needs a drive of its own.
+     - Pump bench, tt, 0.6 V, extracted: efficiency with the kicks always on and gated.
+   * - S3
+     - At each kill the kick is still high and held through MPG, so the kick capacitor adds about 0.2 pF to g_k, and MN_k needs about 30 ns to pull g_k down against about 13 ns as built, so MS_k returns charge, worst after the supply step.
+     - high
+     - Proposed: end each kick with its own kill clock through a strong pull-down.
+     - Stage bench with kick and kill at slow_cold and sf, 0 C, 0.55 V; step bench.
+   * - S4
+     - MRX2's gate is x13, which peaks at about 1.5 Vin once shared with the kick load, so MRX2 has about 0.29 V of drive at 0.55 V and cannot return about 0.3 pC in a half period; the boost nodes' low levels sink.
+     - high
+     - Proposed: reset each boost node through a switch with a bootstrapped gate, as the pre-drivers do.
+     - Boost-node bench at slow_cold and sf, 0 C, 0.55 V: the boost nodes' levels over 50 cycles. The debug runs saw 0.28 to 0.48 V low levels with the reset gated by pd1 and pd2.
+   * - S5
+     - The reset devices' p-wells on vin are forward biased while vin rises and at fs, 0 C, where a boost node falls 0.27 to 0.45 V below vin; where their deep n-well sits is not stated.
+     - high
+     - Proposed: p-well at the lower of the boost node and vin by a select pair, deep n-well on vin.
+     - Stress bench with the supply ramp at fs and ss, 0 C, 0.55 and 0.75 V: body_v.
+   * - S6
+     - A kick lifts g_k about 0.5 V above next while MQd_k holds MP_k's n-well on next, so MP_k's drain is forward biased for about 100 ns while the pump starts, and MP_k drains the kick into a low next.
+     - high
+     - Proposed: n-well at the higher of next and g_k while the kick is high, or a DC start-up level fed to MP_k instead of an AC kick.
+     - Pump bench from 0 V at slow_cold and fs, 0 C, 0.55 V: body_v on MP_k and MQc_k.
+   * - S7
+     - The kick saturates: k13 reaches 1.52, 1.32 and 1.17 Vin for kick capacitors of 0.2, 0.35 and 0.5 pF, so the kick on each gate stays near 0.5 V, and MNG13 needs about 130 ns to clear k13.
+     - medium
+     - Proposed: boost capacitors about ten times their load, a wider MNG at L 0.5 um.
+     - Boost-node bench at slow_cold, 0.55 V: kick on g_1 and g_3 for 0.2, 0.35 and 0.5 pF.
+   * - S8
+     - clk4's pull-up (clk1, early2) and pull-down (k2, pd2) are no longer complements, so clk4's low phase ends with pd2's release, only a dead time ahead of pd1, and MO can still conduct as n3 falls where the dead time is short (sf, mismatch).
+     - medium
+     - Proposed: switch both networks on the same edge, the lower NMOS from a bootstrapped copy of early2.
+     - Output bench at sf and fs, 0 C, 0.55 V and tt: clk4's rise against clk1's fall, charge back through MO.
+   * - S9
+     - clk4 falls only after b2 (2 um at L 0.5 um, about 20 ns at slow_cold) and k2, which reaches 1.55 Vin because it shares x2 with the kick, so MO loses about a third of its window.
+     - medium
+     - Proposed: the upper clk4 NMOS on a boosted gate of its own; b2 about 8 um.
+     - Output bench at slow_cold, 0.55 V: clk4's fall after clk1's rise, MO's conduction time.
+   * - S10
+     - A kick that arrives after MP_k has settled g_k on next adds up to 0.7 V, so MS_k, MN_k, MP_k and MU_k can see up to 2.2 V at 0.75 V against 1.95 V.
+     - medium
+     - Proposed: the kicks off once the pump has started (S2), or a kick slower than MP_k's bleed.
+     - Stress bench at 0.75 V at fast_hot and at fs and sf, 0 C: terminal_v.
+   * - S11
+     - The new clk4 device on pd2 adds about 40 fF to a bootstrap sized for about four times its load, so pd2 drops to about 1.67 Vin at slow_cold, on clk2's own pull-down.
+     - low
+     - Proposed: clk4's device on a bootstrap of its own, or pd2's capacitor resized.
+     - Pre-driver bench at slow_cold, 0.55 V: pd2's high level and clk2's fall.

@@ -111,6 +111,7 @@ def flatten_core(netlist_text, cell=CORE):
     if parameters:
         raise BudgetError(f"{cell} takes parameters, which the budget bench does not expand")
     lines, expanded = [], []
+    outer_nets, inner_nets = set(), set()
 
     def walk(body, prefix, mapping, depth):
         if depth > 10:
@@ -119,8 +120,12 @@ def flatten_core(netlist_text, cell=CORE):
         def net(name):
             name = name.lower()
             if name == "0" or not prefix:
+                outer_nets.add(name)
                 return name
-            return mapping.get(name, f"{prefix}{name}")
+            if name in mapping:
+                return mapping[name]
+            inner_nets.add(f"{prefix}{name}")
+            return f"{prefix}{name}"
 
         for line in body:
             words = _words(line)
@@ -151,6 +156,9 @@ def flatten_core(netlist_text, cell=CORE):
                 raise BudgetError(f"{cell}: '{line}' is not an instance or a two-terminal element")
 
     walk(body, "", {}, 0)
+    clashes = sorted(outer_nets & inner_nets)
+    if clashes:
+        raise BudgetError(f"{cell}: the flattened inner net {clashes[0]} is also a net of {cell} itself")
     seen = set()
     for line in lines:
         if line.split()[0] in seen:

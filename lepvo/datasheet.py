@@ -274,22 +274,27 @@ def model_at(corner, run=RUN):
     return matches[0]
 
 
-def compare_runs(folder=COMPARE):
-    """make compare's record and each view's figures (schematic and extracted core)."""
-    record = read_record(Path(folder) / "compare.run")
-    views = {}
-    for view in ("schematic", "extracted"):
-        logs = sorted((Path(folder) / view / "spec" / "compare").glob("*/command.log"))
+def view_runs(folder, bench, views, needed):
+    """A make target's run record and, for each view of the core, the figures that its bench printed."""
+    record = read_record(Path(folder) / f"{bench}.run")
+    figures_by_view = {}
+    for view in views:
+        logs = sorted((Path(folder) / view / "spec" / bench).glob("*/command.log"))
         if len(logs) != 1:
-            raise DatasheetError(f"{folder}/{view} holds {len(logs)} compare runs, not one: run make compare")
-        figures = printed_figures(_read_text(logs[0], "compare bench log"))
-        needed = [f"{switch}_{name}" for switch in ("pmos", "nmos")
-                  for name in ("vout_v", "loss_v", "efficiency_pct", "ripple_mv", "iin_ua")]
+            raise DatasheetError(f"{folder}/{view} holds {len(logs)} {bench} runs, not one: run make {bench}")
+        figures = printed_figures(_read_text(logs[0], f"{bench} bench log"))
         missing = [name for name in needed if name not in figures]
         if missing:
             raise DatasheetError(f"{logs[0]} lacks {', '.join(missing)}")
-        views[view] = figures
-    return record, views
+        figures_by_view[view] = figures
+    return record, figures_by_view
+
+
+def compare_runs(folder=COMPARE):
+    """make compare's record and each view's figures (schematic and extracted core)."""
+    needed = [f"{switch}_{name}" for switch in ("pmos", "nmos")
+              for name in ("vout_v", "loss_v", "efficiency_pct", "ripple_mv", "iin_ua")]
+    return view_runs(folder, "compare", ("schematic", "extracted"), needed)
 
 
 BUDGET_BRANCHES = (("clkgen_ua", "lepvo_clkgen"), ("drv1_ua", "lepvo_drv1 (ph1 pre-driver)"),
@@ -303,21 +308,10 @@ BUDGET_CHARGES = (("ms1", "MS1, vin to n1"), ("ms2", "MS2, n1 to n2"), ("ms3", "
 
 def budget_runs(folder=BUDGET):
     """make budget's record and each view's figures (extracted and schematic core)."""
-    record = read_record(Path(folder) / "budget.run")
-    views = {}
-    for view in ("extracted", "schematic"):
-        logs = sorted((Path(folder) / view / "spec" / "budget").glob("*/command.log"))
-        if len(logs) != 1:
-            raise DatasheetError(f"{folder}/{view} holds {len(logs)} budget runs, not one: run make budget")
-        figures = printed_figures(_read_text(logs[0], "budget bench log"))
-        needed = ["iin_ua", "ideal_iin_ua", "branch_sum_ua"] + [name for name, _ in BUDGET_BRANCHES] + [
-            f"{switch}_{cause}_fc" for switch, _ in BUDGET_CHARGES for cause in ("forward", "returned")] + [
-            f"{clock}_{part}_fc" for clock in ("clk1", "clk2") for part in ("charge", "load_share", "excess", "crowbar")]
-        missing = [name for name in needed if name not in figures]
-        if missing:
-            raise DatasheetError(f"{logs[0]} lacks {', '.join(missing)}")
-        views[view] = figures
-    return record, views
+    needed = ["iin_ua", "ideal_iin_ua", "branch_sum_ua"] + [name for name, _ in BUDGET_BRANCHES] + [
+        f"{switch}_{cause}_fc" for switch, _ in BUDGET_CHARGES for cause in ("forward", "returned")] + [
+        f"{clock}_{part}_fc" for clock in ("clk1", "clk2") for part in ("charge", "load_share", "excess", "crowbar")]
+    return view_runs(folder, "budget", ("extracted", "schematic"), needed)
 
 
 def _need(figures, names, where):

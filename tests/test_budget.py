@@ -370,3 +370,12 @@ def test_waveform_lacking_a_saved_vector_fails(tmp_path):
     assert budget.lookup(waves, "i(v.xdut.vb_xa1)") is not None
     with pytest.raises(WaveformError, match="lacks 1 vectors: i\\(v.xdut.vb_xa2\\)"):
         bench.read_waves(path, ["v(out)", "i(v.xdut.vb_xa2)"])
+
+
+def test_an_inner_net_that_clashes_with_a_core_net_fails():
+    print("flattening a core whose own net has a flattened inner net's name")
+    clash = SCHEMATIC.replace("xo n3 out clk3 vss lepvo_output",
+                              "xo n3 out clk3 vss lepvo_output\ncclash xs1_g vss 1f")
+    assert clash != SCHEMATIC
+    with pytest.raises(BudgetError, match="inner net xs1_g is also a net"):
+        budget.core_budget(clash)
