@@ -87,12 +87,13 @@ with the crossings.
 
 ### Charge budget
 
-Where the input charge goes at tt, 0.6 V and 5 uA, from `make budget` on commit 6b089e9 (a clean tree;
-run record build/budget/budget.run; the same figures as its first run, on commit e925511): the
-budget bench (benches/budget.py, no row judges it) runs the pump bench's deck with each block of the top cell on its own zero-volt supply branch and, inside the core, stage 1's input
-devices (MD1, MS1), each final clock stage's PMOS and every other PMOS on vin (by the clock that it
-drives) on branches of their own, found by their terminals. Mean currents over 25 to 30 us, first
-with the extracted core, then with the core's schematic (`--schematic`, the core flattened):
+Where the input charge goes at tt, 0.6 V and 5 uA, from `make budget` on commit 6b089e9 (a clean
+tree; run record build/budget/budget.run; the same figures as its first run, on commit e925511): the
+budget bench (benches/budget.py, no row judges it) runs the pump bench's deck with each block of the
+top cell on its own zero-volt supply branch and, inside the core, stage 1's input devices (MD1,
+MS1), each final clock stage's PMOS and every other PMOS on vin (by the clock that it drives) on
+branches of their own, found by their terminals. Mean currents over 25 to 30 us, first with the
+extracted core, then with the core's schematic (`--schematic`, the core flattened):
 
 | branch | extracted core | schematic core |
 |---|---|---|
