@@ -472,3 +472,23 @@ transfer switches) or clk4 swinging further (2 Vin gave 1.61 V in the review's r
 
 The next steps are a start-up drive that is switched off once the output is up, and the efficiency
 that the charge budget (README, section Results) shows can be won back in the final clock stages.
+
+Later release of the kill clocks at typical
+-------------------------------------------
+The charge budget shows MS1 returning 195 fC a cycle at tt with the extracted core (25 fC on the
+schematic), because clk3 releases MN1's hold before clk1 has fallen. A weaker pull-up in the first
+stage of lepvo_kill delays only the release (the kill edge comes through its NMOS). Runs on copies
+of the pump deck at tt, 0.6 V and fast_hot, 0.75 V and of the step deck at slow_cold (signoff sim on
+commit 1fe07e5, extracted core; both kill clocks changed):
+
+=========================  ===========  ==================  ======================
+first-stage PMOS            tt           fast_hot, 0.75 V    step row, slow_cold
+=========================  ===========  ==================  ======================
+1.5 um, L 0.35 (as built)   41.6 %       2.762 V             1.818 V
+0.5 um, L 0.35              42.0 %       2.763 V             1.782 V
+0.42 um, L 1                32.9 %       2.725 V             1.244 V
+0.42 um, L 2                11.7 %       2.661 V             0.261 V
+=========================  ===========  ==================  ======================
+
+A release later than clk1's fall cuts the transfer window short, and the step row pays for it
+first, so 0.4 points is all that this change buys. It is not built.
