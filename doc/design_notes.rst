@@ -479,7 +479,7 @@ The charge budget shows MS1 returning 195 fC a cycle at tt with the extracted co
 schematic), because clk3 releases MN1's hold before clk1 has fallen. A weaker pull-up in the first
 stage of lepvo_kill delays only the release (the kill edge comes through its NMOS). Runs on copies
 of the pump deck at tt, 0.6 V and fast_hot, 0.75 V and of the step deck at slow_cold (signoff sim on
-commit 1fe07e5, extracted core; both kill clocks changed):
+commits aa8068e and 1fe07e5, whose circuits are the same; extracted core; both kill clocks changed):
 
 =========================  ===========  ==================  ======================
 first-stage PMOS            tt           fast_hot, 0.75 V    step row, slow_cold
