@@ -492,3 +492,29 @@ first-stage PMOS            tt           fast_hot, 0.75 V    step row, slow_cold
 
 A release later than clk1's fall cuts the transfer window short, and the step row pays for it
 first, so 0.4 points is all that this change buys. It is not built.
+
+Smaller bootstrap capacitors in the pre-drivers
+-----------------------------------------------
+The pre-drivers take 6.0 uA at tt (charge budget). Smaller bootstrap capacitors (lepvo_drv1's CY and
+lepvo_drv2's CX from 1 pF to 0.6 pF, and in the second and third rows also lepvo_drv1's CX and
+lepvo_drv2's CY) were run on copies of the decks of the entry above; the last column is the
+slow_cold pump with the ideal 2 Vin kicks and the ideal clk4 gate of the entry What holds the
+extracted pump down at slow_cold, which starts in 22.7 us with today's capacitors:
+
+===================================  ===========  ==================  =============  ==================
+bootstrap capacitors                  tt           fast_hot, 0.75 V    step row       slow_cold, ideal
+                                                                                     start-up drives
+===================================  ===========  ==================  =============  ==================
+as built                              41.6 %       2.762 V, 25.2 mV    1.818 V        1.951 V, 22.7 us
+CY1, CX2 0.6 pF                       42.5 %       2.762 V, 24.9 mV    1.834 V        1.845 V, 24.3 us
+and CX1 0.2 pF, CY2 0.3 pF            42.7 %       2.762 V, 24.8 mV    1.832 V        1.778 V, 24.5 us
+CY1, CX2 0.4 pF, CX1 0.15 pF,         43.0 %                           1.798 V        1.331 V, no start
+CY2 0.2 pF
+===================================  ===========  ==================  =============  ==================
+
+The capacitors buy one point at tt, but the weaker bootstraps slow the start-up that a start-up drive
+must give at slow_cold, so they stay as built until that drive is designed.
+
+A wider MP_k was also run, with the ideal clk4 gate at slow_cold: 3 um more in parallel with each
+1 um MP_k gives 1.344 V (1.075 V without), 7 um more the same 1.345 V, and at tt it costs 1.4 points
+(MS2 then returns 413 fC a cycle), so MP_k's speed is not what holds the gates down.
