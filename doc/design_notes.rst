@@ -141,7 +141,7 @@ Later attempts, same bench and corner:
 ===========================================  ==========  =============================
 attempt                                       vout (V)    cost or finding
 ===========================================  ==========  =============================
-dead time of the clock generator changed      0.03-0.046  none; the nodes still rise
+dead time of the clock generator changed     0.03-0.046  none; the nodes still rise
                                                           together
 ideal sources: final driver gates at 2 Vin,   1.97        5.4 us start-up; the always-on
 ideal 2 Vin kick on each MS gate                          kick costs 5 to 7 uA at tt
@@ -213,7 +213,7 @@ tt, 0.6 V; switches bench at slow_cold, 0.55 V; signoff sim):
 
 ==============================================  =============  ==========  =========================
 attempt                                          slow_cold      tt          returned a cycle
-                                                 vout, start    efficiency  MS1 / MS2 / MS3 (fC)
+(schematic core)                                 vout, start   efficiency  MS1 / MS2 / MS3 (fC)
 ==============================================  =============  ==========  =========================
 as built                                         1.937 V,       55.4 %      1681 / 2401 / 703
                                                  17.9 us
@@ -414,23 +414,23 @@ the extracted core as schematic devices on its nets, so each figure is from the 
 schematic additions. None is kept, because none meets both the slow_cold rows and the 40 %
 efficiency row at tt.
 
-==============================================================  ===============  ===========
-attempt                                                          slow_cold,       tt
-                                                                 0.55 V           efficiency
-==============================================================  ===============  ===========
-kicks of 0.2 to 0.6 pF from clk2 (MS1, MS3) and clk1 (MS2),      0.13 to 0.15 V   38.1 %
+============================================================  ===============  ============
+attempt                                                       slow_cold,       tt
+                                                              0.55 V           efficiency
+============================================================  ===============  ============
+kicks of 0.2 to 0.6 pF from clk2 (MS1, MS3) and clk1 (MS2),   0.13 to 0.15 V   38.1 %
 Vin swing, with the ideal clk4 gate above
-kicks of 0.1 and 0.2 pF from pd1 and pd2                          0.11, 0.07 V     39.9, 30.9 %
-kick outputs sharing a pre-driver's boost node x                  0.37 to 0.51 V   32.8, 34.7 %
-kick drivers of their own, from the phase chains' early taps     0.34 to 0.39 V   37.9 %
-clk4 with a bootstrapped NMOS gate after a Vin NAND of clk1 and   0.03 V           39.8 %
-early2 (pre-driver)
-clk4 pull-down in series: gates pd2 and q (vin plus clk1)         0.97 to 1.06 V   38.7, 37.7 %
-clock-coupled boost nodes (x = vin plus the clock), switched      0.92 V           37.7 %
+kicks of 0.1 and 0.2 pF from pd1 and pd2                      0.11, 0.07 V     39.9, 30.9 %
+kick outputs sharing a pre-driver's boost node x              0.37 to 0.51 V   32.8, 34.7 %
+kick drivers of their own, from the phase chains' early taps  0.34 to 0.39 V   37.9 %
+clk4 with a bootstrapped NMOS gate after a Vin NAND of clk1   0.03 V           39.8 %
+and early2 (pre-driver)
+clk4 pull-down in series: gates pd2 and q (vin plus clk1)     0.97 to 1.06 V   38.7, 37.7 %
+clock-coupled boost nodes (x = vin plus the clock), switched  0.92 V           37.7 %
 2 Vin kicks of 0.2 pF, clk4 gated by the clk1 kick and pd2
-the same with the reset devices' p-wells on vin                   1.04 V           37.5 %
-the same with the reset devices cross-coupled                     1.48 V, 25.1 us  36.9 %
-==============================================================  ===============  ===========
+the same with the reset devices' p-wells on vin               1.04 V           37.5 %
+the same with the reset devices cross-coupled                 1.48 V, 25.1 us  36.9 %
+============================================================  ===============  ============
 
 The causes, one per line of the table:
 
@@ -502,8 +502,8 @@ slow_cold pump with the ideal 2 Vin kicks and the ideal clk4 gate of the entry W
 extracted pump down at slow_cold, which starts in 22.7 us with today's capacitors:
 
 ===================================  ===========  ==================  =============  ==================
-bootstrap capacitors                  tt           fast_hot, 0.75 V    step row       slow_cold, ideal
-                                                                                     start-up drives
+bootstrap                             tt           fast_hot, 0.75 V    step row       slow_cold, ideal
+capacitors                                                                           start-up drives
 ===================================  ===========  ==================  =============  ==================
 as built                              41.6 %       2.762 V, 25.2 mV    1.818 V        1.951 V, 22.7 us
 CY1, CX2 0.6 pF                       42.5 %       2.762 V, 24.9 mV    1.834 V        1.845 V, 24.3 us
