@@ -151,7 +151,7 @@ DC rail doubler for the gate drive            not run     the rail itself fell t
                                                           to 0.85 V under 1 to 2 uA: its
                                                           reset NMOS has Vin of drive
 local kick at each MS gate from a pumped      0.95        tt efficiency 37 to 39 %
-node, drivers twice as wide                               
+node, drivers twice as wide
 final clock devices with bootstrapped gates   1.86        21.7 us start-up (pump bench,
 from each phase's pre-driver (built)                      slow_cold); tt 47.1 %
 ===========================================  ==========  =============================
@@ -518,3 +518,37 @@ must give at slow_cold, so they stay as built until that drive is designed.
 A wider MP_k was also run, with the ideal clk4 gate at slow_cold: 3 um more in parallel with each
 1 um MP_k gives 1.344 V (1.075 V without), 7 um more the same 1.345 V, and at tt it costs 1.4 points
 (MS2 then returns 413 fC a cycle), so MP_k's speed is not what holds the gates down.
+
+MP3's source swing is the lever for the start-up
+------------------------------------------------
+MS3 takes its gate drive through MP3 from n5, which C5 pumps from clk2 by Vin on top of out. While
+the pump starts out is near 0.15 V, so n5's high level is only about 0.6 V. Runs with C5's bottom
+plate driven by an ideal copy of clk2 scaled by a factor, through 300 ohm (slow_cold, 0.55 V and
+tt, 0.6 V, copies of the pump decks of commit aa8068e, extracted core):
+
+=============================================  ===================  ===========
+C5 driven by                                    slow_cold, 0.55 V    tt
+=============================================  ===================  ===========
+clk2 through the ideal source (check)           0.043 V, no start
+1.5 times clk2                                  1.698 V, 21.7 us
+2 times clk2                                    1.758 V, 17.5 us
+2.5 times clk2                                  1.749 V, 17.3 us
+1.5 times clk2, ideal 2 Vin gate on clk4's      1.897 V, 16.3 us     40.4 %
+pull-down
+2 times clk2, the same clk4 gate                1.861 V, 17.5 us     39.9 %
+the same with ideal 2 Vin kicks of 0.2 pF on    1.970 V, 16.1 us
+MS1 and MS2
+the same with kicks of 0.5 pF                   1.974 V, 12.9 us
+a real boost node on clk2 (4.5 pF, reset in a   1.685 V, 21.3 us     36.5 %
+p-well on vin) switched to C5, clk4 as built
+=============================================  ===================  ===========
+
+A 2 Vin swing on C5 alone starts the extracted pump in 17.5 us with clk4 as built, where every kick
+on the gates of MS1 to MS3 failed, because stage 3 feeds the output stage and MS3 is then the one
+switch whose gate drive does not depend on the chain. The ripple at slow_cold is then 57 mV (18 mV
+with the ideal clk4 gate), because MO's own drive is still that of V4. Left on in steady state the
+drive costs about 5 points at tt with the real boost node (MS3 returns 1.3 pC a cycle and MO 3 pC
+at slow_cold), and it would put about 3 Vin (2.25 V at 0.75 V) between MS3's gate and source, over
+the 1.95 V rating. The next design is therefore a start-up mode: C5 driven by a 2 Vin clock while
+the output is low, and by clk2 once it is up, with the switch-over and its detector reviewed before
+they are built.

@@ -75,7 +75,11 @@ timing is not the cause. With an ideal 2 Vin gate on clk4's pull-down and ideal 
 0.2 pF on the transfer switches' gates the extracted pump starts in 22.7 us. Nine real circuits for
 these two drives were tried; the best starts in 25.1 us but costs 5 points of efficiency at tt
 (36.9 %), so none is built (design notes, entries What holds the extracted pump down at slow_cold
-and Start-up drive for MO and the transfer switches). The slow_cold rows and the forward body bias
+and Start-up drive for MO and the transfer switches). The strongest lever found is MP3's source:
+with C5 driven by an ideal 2 Vin copy of clk2 the extracted pump starts in 17.5 us at slow_cold,
+0.55 V with clk4 as built, but left on it costs about 5 points at tt and overstresses MS3 at
+0.75 V, so it needs a start-up mode (design notes, entry MP3's source swing is the lever for the
+start-up). The slow_cold rows and the forward body bias
 stay open.
 
 `make corners VIN=0.55` on commit aa8068e (build/corners/, the same figures as on commit 1f828e8;
