@@ -156,17 +156,22 @@ def test_bench_without_runs_fails(tmp_path):
         datasheet.bench_runs("model", tmp_path)
 
 
-def compare_folder(tmp_path, views=("schematic", "extracted")):
-    record = "command = make compare\ncommit = abc1234\ntree = clean\nstarted = s\nexit = 0\nfinished = f\n"
-    (tmp_path / "compare.run").write_text(record)
-    for view in views:
-        folder = tmp_path / view / "spec" / "compare" / "tt_vdd_0.6"
+def view_folder(tmp_path, bench, commit, logs):
+    """A make target's run record and one command log per view, as make compare and make budget leave them."""
+    (tmp_path / f"{bench}.run").write_text(
+        f"command = make {bench}\ncommit = {commit}\ntree = clean\nstarted = s\nexit = 0\nfinished = f\n")
+    for view, log in logs.items():
+        folder = tmp_path / view / "spec" / bench / "tt_vdd_0.6"
         folder.mkdir(parents=True)
-        (folder / "command.log").write_text(
-            "pmos_vout_v = 2.2364\npmos_loss_v = 0.1636\npmos_efficiency_pct = 41.98\npmos_ripple_mv = 14.87\n"
-            "pmos_iin_ua = 44.4\nnmos_vout_v = 1.7825\nnmos_loss_v = 0.6175\nnmos_efficiency_pct = 34.51\n"
-            "nmos_ripple_mv = 12.68\nnmos_iin_ua = 43.04\nloss_difference_v = 0.4539\n")
+        (folder / "command.log").write_text(log)
     return tmp_path
+
+
+def compare_folder(tmp_path, views=("schematic", "extracted")):
+    log = ("pmos_vout_v = 2.2364\npmos_loss_v = 0.1636\npmos_efficiency_pct = 41.98\npmos_ripple_mv = 14.87\n"
+           "pmos_iin_ua = 44.4\nnmos_vout_v = 1.7825\nnmos_loss_v = 0.6175\nnmos_efficiency_pct = 34.51\n"
+           "nmos_ripple_mv = 12.68\nnmos_iin_ua = 43.04\nloss_difference_v = 0.4539\n")
+    return view_folder(tmp_path, "compare", "abc1234", {view: log for view in views})
 
 
 def test_comparison_known_figures(tmp_path):
@@ -183,8 +188,6 @@ def test_comparison_without_a_view_fails(tmp_path):
 
 
 def budget_folder(tmp_path, views=("extracted", "schematic")):
-    record = "command = make budget\ncommit = def5678\ntree = clean\nstarted = s\nexit = 0\nfinished = f\n"
-    (tmp_path / "budget.run").write_text(record)
     figures = {"iin_ua": 44.53, "ideal_iin_ua": 20, "branch_sum_ua": 44.53, "clkgen_ua": 0.27, "drv1_ua": 2.96,
                "drv2_ua": 2.99, "kill_xa1_ua": 0.16, "kill_xa2_ua": 0.16, "core_stage1_ua": 5.49,
                "core_final_clk1_ua": 18.07, "core_final_clk2_ua": 11.59, "core_pmos_clk3_ua": 1.56,
@@ -193,13 +196,9 @@ def budget_folder(tmp_path, views=("extracted", "schematic")):
                "ms3_forward_fc": 1494.9, "ms3_returned_fc": 9.4, "mo_forward_fc": 1200.2, "mo_returned_fc": 39.2,
                "clk1_charge_fc": 3613.7, "clk1_load_share_fc": 2000, "clk1_excess_fc": 1613.7, "clk1_crowbar_fc": 53.9,
                "clk2_charge_fc": 2317.9, "clk2_load_share_fc": 1000, "clk2_excess_fc": 1317.9, "clk2_crowbar_fc": 50.9}
-    for view in views:
-        folder = tmp_path / view / "spec" / "budget" / "tt_vdd_0.6"
-        folder.mkdir(parents=True)
-        scale = 1.0 if view == "extracted" else 0.5
-        (folder / "command.log").write_text(
-            "budget: progress line\n" + "".join(f"{name} = {value * scale:g}\n" for name, value in figures.items()))
-    return tmp_path
+    logs = {view: "budget: progress line\n" + "".join(
+        f"{name} = {value * (1.0 if view == 'extracted' else 0.5):g}\n" for name, value in figures.items()) for view in views}
+    return view_folder(tmp_path, "budget", "def5678", logs)
 
 
 def test_budget_known_figures(tmp_path):
