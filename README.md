@@ -240,7 +240,7 @@ passes when signoff ends with SIGNOFF PASS, or with SIGNOFF OPEN, which means th
 check that failed is listed in signoff/pending. Only SIGNOFF PASS is signed off: the core's
 configuration passes, and the whole pump's is open, so the design is not signed off yet. One
 30 us pump run with the extracted core takes about 26 s of CPU time on one thread. The whole of
-.ci/run on a clean clone of commit ef19ac1 with an empty HOME took 6 minutes 46 s (36 minutes of
+.ci/run on a clean clone of commit 23e2fdc with an empty HOME took 7 minutes 16 s (36 minutes of
 CPU) on 8 cores: 153 tests passed, then SIGNOFF OPEN for the pump (8 of 13 rows met, every miss
 listed in signoff/pending) and SIGNOFF PASS for the core; its figures are those of the tables
 above.
