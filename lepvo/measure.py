@@ -12,7 +12,7 @@ from lepvo.rawfile import WaveformError
 
 PERIOD = 200e-9
 WINDOW = (25e-6, 30e-6)
-STEP_WINDOW = (35e-6, 40e-6)
+STEP_WINDOW = (95e-6, 100e-6)
 SINK_A = 5e-6
 SINK_KNEE_V = 0.1
 START_FRACTION = 0.9
@@ -117,7 +117,7 @@ def pump_figures(time, vout, vin, iin_source, window=WINDOW, period=PERIOD, sink
     if supply <= 0:
         raise WaveformError(f"supply of {supply:.3g} V")
     vout_v = _mean(time, vout, *window)
-    ripple = max(np.ptp(_inside(time, vout, start, stop)[1]) for start, stop in _cycles(window, period))
+    ripple = peak_to_peak(time, vout, window, period)
     iin = -_mean(time, iin_source, *window)
     if iin <= 0:
         raise WaveformError(f"the supply takes in {-iin:.3g} A on average: a pump draws current, so the sign is wrong")
@@ -126,6 +126,11 @@ def pump_figures(time, vout, vin, iin_source, window=WINDOW, period=PERIOD, sink
                "efficiency_pct": 100 * power_out / (supply * iin)}
     figures["startup_us"], figures["started"] = startup(time, vout, vout_v, supply)
     return figures
+
+
+def peak_to_peak(time, vout, window=WINDOW, period=PERIOD):
+    """The largest peak-to-peak of the output within one clock period over the window."""
+    return max(np.ptp(_inside(time, vout, start, stop)[1]) for start, stop in _cycles(window, period))
 
 
 def ripple_spectrum(time, vout, window=WINDOW, period=PERIOD, harmonics=10, points_per_period=200):
@@ -230,14 +235,15 @@ def stress_figures(waves, devices):
             "terminal_worst": worst_terminal, "body_worst": worst_body}
 
 
-def step_figures(time, vout, window=STEP_WINDOW):
-    """vout_min_v and vout_v of the output over the window after the supply has stepped down."""
+def step_figures(time, vout, window=STEP_WINDOW, period=PERIOD):
+    """vout_min_v, vout_v and ripple_mv of the output over the window after the supply has stepped down."""
     time = _checked_time(np.asarray(time, float), window)
     vout = np.asarray(vout, float)
     if time.size != vout.size:
         raise WaveformError("vectors of different lengths")
     inside = _inside(time, vout, *window)[1]
-    return {"vout_min_v": float(inside.min()), "vout_v": _mean(time, vout, *window)}
+    return {"vout_min_v": float(inside.min()), "vout_v": _mean(time, vout, *window),
+            "ripple_mv": peak_to_peak(time, vout, window, period) * 1e3}
 
 
 def _print(figures):

@@ -229,13 +229,13 @@ def test_running_pump_with_a_dead_switch_fails():
         measure.pump_switches(time, waves, started=True)
 
 
-def step_waves(low=1.7, dip=1.65, at=37e-6):
-    time = np.linspace(0, 40e-6, 40 * 200 + 1)
+def step_waves(low=1.7, dip=1.65, at=97e-6):
+    time = np.linspace(0, 100e-6, 100 * 200 + 1)
     vout = np.where(time < 20e-6, 2.8, low + (2.8 - low) * np.exp(-(time - 20e-6).clip(0) / 2e-6))
     return time, np.where(np.abs(time - at) < 50e-9, dip, vout)
 
 
-@pytest.mark.parametrize("at", [36e-6, 39e-6])
+@pytest.mark.parametrize("at", [96e-6, 99e-6])
 def test_step_takes_the_least_output_after_the_step(at):
     print("measuring a stepped-down output with one dip")
     time, vout = step_waves(at=at)
@@ -245,13 +245,34 @@ def test_step_takes_the_least_output_after_the_step(at):
 
 
 def test_step_before_the_window_is_not_counted():
-    time, vout = step_waves(at=30e-6, dip=0.5)
-    assert measure.step_figures(time, vout)["vout_min_v"] == pytest.approx(1.7, abs=2e-3)
+    time, vout = step_waves(at=90e-6, dip=0.5)
+    found = measure.step_figures(time, vout)
+    assert found["vout_min_v"] == pytest.approx(1.7, abs=2e-3)
+    assert found["ripple_mv"] == pytest.approx(0.0, abs=0.1)
+
+
+@pytest.mark.parametrize("order", ["small first", "large first"])
+def test_step_ripple_takes_the_worst_period_in_either_order(order):
+    print("measuring a stepped-down output with a 20 mV sawtooth and one 45 mV period, in both orders")
+    time = np.linspace(0, 100e-6, 100 * 400 + 1)
+    phase = (time % measure.PERIOD) / measure.PERIOD
+    amplitude = np.full_like(time, 0.020)
+    worst = 96e-6 if order == "large first" else 99e-6
+    amplitude[(time >= worst) & (time < worst + measure.PERIOD)] = 0.045
+    vout = 1.8 - amplitude * phase
+    found = measure.step_figures(time, vout)
+    assert found["ripple_mv"] == pytest.approx(45.0, abs=1.0)
+
+
+def test_step_ripple_of_a_settling_output_is_its_drift_in_one_period():
+    time = np.linspace(0, 100e-6, 100 * 200 + 1)
+    vout = 1.8 - 1e3 * (time - 95e-6).clip(0)
+    assert measure.step_figures(time, vout)["ripple_mv"] == pytest.approx(0.2, abs=0.02)
 
 
 def test_step_run_too_short_fails():
     time, vout = step_waves()
-    keep = time < 38e-6
+    keep = time < 98e-6
     with pytest.raises(WaveformError, match="does not cover"):
         measure.step_figures(time[keep], vout[keep])
 
