@@ -12,7 +12,7 @@
 * pu1, pd1: bootstrapped gates of clk1's PMOS and NMOS; pu2, pd2 those of clk2 (lepvo_drv1, lepvo_drv2)
 xf1 pu1 pd1 clk1 vin vss lepvo_fin1
 xf2 pu2 pd2 clk2 vin vss lepvo_fin2
-xd4 clk1 early2 clk4 vin vss lepvo_drv4 $ clk4: low inside clk1's high time; rises with NOT ph2, before pd1 pulls clk1 down; MO's gate through C4
+xd4 clk1 early2 pu1 pd2 clk4 vin vss lepvo_drv4 $ clk4: low inside clk1's high time, pulled down by the bootstrapped gates pu1 and pd2; rises with NOT ph2, before pd1 pulls clk1 down; MO's gate through C4
 xk3 ka1 clk3 vin vss lepvo_killfin $ clk3: ph1 through four stages, a stage before pd2 pulls clk2 down; kills MS1 and MS3
 xk5 ka2 clk5 vin vss lepvo_killfin $ clk5: ph2 through four stages, a stage before pd1 pulls clk1 down; kills MS2
 

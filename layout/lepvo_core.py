@@ -25,6 +25,7 @@ SIZES = {
     "KN": ("n", 10, 0.5, 2), "KP": ("p", 12, 0.35, 2),
     # lepvo_drv4
     "AN": ("n", 10, 0.5, 2), "BN": ("n", 10, 0.5, 2), "AP": ("p", 12, 0.35, 2), "BP": ("p", 12, 0.35, 2),
+    "CN": ("n", 5, 0.35, 1), "CP": ("p", 6, 0.35, 1),
 }
 # MIM capacitors: unit side (um), columns, rows
 CAPS = {"C": (27.4, 5, 4), "CU": (25, 1, 1), "C4": (22.35, 2, 1), "C5": (22.4, 1, 1), "C6": (22.4, 1, 1),
@@ -418,14 +419,14 @@ def output():
 
 
 @functools.lru_cache(None)
-def driver(name, nk, pk, split, tie_ns=True, join_d=True, txl=2.2, txr=2.2):
+def driver(name, nk, pk, split, tie_ns=True, join_d=True, tie_ps=True, txl=2.2, txr=2.2):
     """A final clock stage: NMOS (flipped) below PMOS, gate bars facing across a 2 um gap.
 
     split: separate gates, the PMOS's escaping left and the NMOS's right;
     otherwise one gate joined at the left. The drains meet in a met2 box o
     unless join_d is false; the sources go to the vss tap below and the vin
-    tap above, which reach txl and txr beyond the devices for their columns.
-    Returns the cell and its ports.
+    tap above (unless tie_ns or tie_ps is false), which reach txl and txr
+    beyond the devices for their columns. Returns the cell and its ports.
     """
     c = ly.create_cell(name)
     n, pn = mos(*SIZES[nk])
@@ -436,7 +437,7 @@ def driver(name, nk, pk, split, tie_ns=True, join_d=True, txl=2.2, txr=2.2):
     gn, gp, dn, dp, sn, sp = (t * ports[k] for t, ports, k in
                               ((tn, pn, "g"), (tp, pp, "g"), (tn, pn, "d"), (tp, pp, "d"), (tn, pn, "s"), (tp, pp, "s")))
     bb = nb + pb
-    ports = {"dn": dn, "dp": dp, "sn": sn}
+    ports = {"dn": dn, "dp": dp, "sn": sn, "sp": sp}
     if join_d:
         ports["o"] = rect(c, "m2", dp.left, dn.bottom, dp.right, dp.top)
     # Gate escapes: a via stack to met3 at each escape point
@@ -460,8 +461,9 @@ def driver(name, nk, pk, split, tie_ns=True, join_d=True, txl=2.2, txr=2.2):
         rect(c, "m2", sn.left, vss.bottom, sn.right, sn.top)
         cuts(c, "via1", db.DBox(sn.left, vss.bottom, sn.right, vss.top), 0.15, 0.17, 0.085, 0.085)
     vin = tap(c, "n", bb.left - txl, pb.top + 0.3, bb.right + txr, pb.top + 0.8)
-    rect(c, "m2", sp.left, sp.bottom, sp.right, vin.top)
-    cuts(c, "via1", db.DBox(sp.left, vin.bottom, sp.right, vin.top), 0.15, 0.17, 0.085, 0.085)
+    if tie_ps:
+        rect(c, "m2", sp.left, sp.bottom, sp.right, vin.top)
+        cuts(c, "via1", db.DBox(sp.left, vin.bottom, sp.right, vin.top), 0.15, 0.17, 0.085, 0.085)
     rect(c, "nwell", vin.left - 0.3, pb.bottom - 0.3, vin.right + 0.3, vin.top + 0.3)
     ports["vin"], ports["vss"] = vin, vss
     return c, ports
@@ -469,18 +471,24 @@ def driver(name, nk, pk, split, tie_ns=True, join_d=True, txl=2.2, txr=2.2):
 
 @functools.lru_cache(None)
 def nand():
-    """lepvo_drv4: column A (MAp over MAn, gate clk) and column B (MBp over MBn, gate early).
+    """lepvo_drv4: column A (MAp over MAn, gate clk), column B (MBp over MBn, gate early) and
+    column C (MCp over MCn in series, gates pu and pd).
 
-    out is A's drain box and B's PMOS drain; x joins A's NMOS source to B's NMOS drain on a met3 jumper.
-    Returns the cell and its ports: o, g (clk), ge (early), vin, vss.
+    out is A's drain box, B's PMOS drain and C's PMOS drain; x joins A's NMOS source to B's NMOS
+    drain on a met3 jumper, and y C's PMOS source to its NMOS drain on another.
+    Returns the cell and its ports: o, g (clk), ge (early), gp (pu), gn (pd), vin, vss.
     """
     c = ly.create_cell("lepvo_nand")
     a, pa = driver("lepvo_nand_a", "AN", "AP", False, tie_ns=False, txr=0.3)
-    b, pb = driver("lepvo_nand_b", "BN", "BP", False, join_d=False, txl=0.3)
+    b, pb = driver("lepvo_nand_b", "BN", "BP", False, join_d=False, txl=0.3, txr=0.3)
+    cc, pc = driver("lepvo_nand_c", "CN", "CP", True, join_d=False, tie_ps=False)
     ta = place(c, a, 0, 0)
     tb = place(c, b, (ta * a.dbbox()).right + 3.0 - b.dbbox().left, 0)
-    o, bdp = ta * pa["o"], tb * pb["dp"]
+    tc = place(c, cc, (tb * b.dbbox()).right + 3.0 - cc.dbbox().left, 0)
+    o, bdp, cdp = ta * pa["o"], tb * pb["dp"], tc * pc["dp"]
     rect(c, "m2", o.right - 0.1, bdp.bottom, bdp.left, bdp.top)
+    # B's and C's PMOS drains on met2, on the upper part of the buses, clear of C's gate escape
+    rect(c, "m2", bdp.right - 0.1, max(bdp.bottom, cdp.bottom) + 0.5, cdp.left + 0.1, min(bdp.top, cdp.top))
     asn, bdn = ta * pa["sn"], tb * pb["dn"]
     xj = (o.right + bdp.left) / 2
     rect(c, "m2", asn.right, asn.bottom, xj + 0.2, asn.top)
@@ -488,12 +496,21 @@ def nand():
     via(c, xj, asn.center().y, lo=2)
     via(c, xj, bdn.center().y, lo=2)
     vline(c, xj, asn.center().y, bdn.center().y)
-    # Supplies joined on met1 across the two columns
-    va, vb, sa, sb = ta * pa["vin"], tb * pb["vin"], ta * pa["vss"], tb * pb["vss"]
-    vin = rect(c, "m1", va.left, va.bottom, vb.right, va.top)
-    vss = rect(c, "m1", sa.left, sa.bottom, sb.right, sa.top)
+    # y: C's PMOS source down to its NMOS drain, a met3 jumper over the PMOS drain bus
+    csp, cdn = tc * pc["sp"], tc * pc["dn"]
+    yj = (max(csp.left, cdn.left) + min(csp.right, cdn.right)) / 2
+    via(c, yj, csp.center().y, lo=2)
+    via(c, yj, cdn.center().y, lo=2)
+    vline(c, yj, csp.center().y, cdn.center().y)
+    # Supplies joined on met1 across the three columns
+    va, vc, sa, sc = ta * pa["vin"], tc * pc["vin"], ta * pa["vss"], tc * pc["vss"]
+    assert abs(va.bottom - vc.bottom) < 1e-6 and abs(sa.bottom - sc.bottom) < 1e-6, "the columns' taps must line up"
+    vin = rect(c, "m1", va.left, va.bottom, vc.right, va.top)
+    vss = rect(c, "m1", sa.left, sa.bottom, sc.right, sa.top)
     g, ge = ta * db.DPoint(*pa["g"]), tb * db.DPoint(*pb["g"])
-    return c, {"o": o, "g": (g.x, g.y), "ge": (ge.x, ge.y), "vin": vin, "vss": vss}
+    gp, gn = tc * db.DPoint(*pc["gp"]), tc * db.DPoint(*pc["gn"])
+    return c, {"o": o, "g": (g.x, g.y), "ge": (ge.x, ge.y), "gp": (gp.x, gp.y), "gn": (gn.x, gn.y),
+               "vin": vin, "vss": vss}
 
 
 # The core -------------------------------------------------------------------------------
@@ -539,7 +556,7 @@ def core():
         t = place(top, kill, k * STAGE_PITCH + 45.0, ydrv)
         placed.append((t, kp, {"g": a, "o": out}))
     t = place(top, nd, 2 * STAGE_PITCH + 45.0, ydrv)
-    placed.append((t, np_, {"ge": "early2", "o": "clk4", "g": "clk1"}))
+    placed.append((t, np_, {"ge": "early2", "o": "clk4", "g": "clk1", "gp": "pu1", "gn": "pd2"}))
     for t, ports, nets in placed:
         for k, net in nets.items():
             if k == "o":

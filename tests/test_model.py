@@ -135,7 +135,7 @@ Cw0 clk1 clk2 4e-14
 SCHEMATIC = """.subckt lepvo_core pu1 pd1 pu2 pd2 early2 ka1 ka2 out vin vss
 xf1 pu1 pd1 clk1 vin vss lepvo_fin1
 xf2 pu2 pd2 clk2 vin vss lepvo_fin2
-xd4 clk1 early2 clk4 vin vss lepvo_drv4
+xd4 clk1 early2 pu1 pd2 clk4 vin vss lepvo_drv4
 xk3 ka1 clk3 vin vss lepvo_killfin
 xk5 ka2 clk5 vin vss lepvo_killfin
 xs1 vin n1 n2 clk1 clk3 pw1 nwp1 vss lepvo_stage

@@ -26,7 +26,7 @@ Xd2 ph2 pu2 pd1 k2 e2 vin_d2 0 lepvo_drv2
 * final stages, as in the core, on the drivers' supply
 Xf1 pu1 pd1 clk1d vin_d1 0 lepvo_fin1
 Xf2 pu2 pd2 clk2d vin_d2 0 lepvo_fin2
-Xd4 clk1 e2 clk4d vin_d4 0 lepvo_drv4
+Xd4 clk1 e2 pu1 pd2 clk4d vin_d4 0 lepvo_drv4
 * kill clocks, each loaded as in the core: clk3 by the kill capacitors CU of stages 1 and 3,
 * clk5 by that of stage 2
 Xa1 k1 ka1 vin_d4 0 lepvo_kill
