@@ -46,6 +46,15 @@ rises when early falls, about one driver stage before clk1 falls. A clk4 taken f
 tap without the NAND fell before clk1 rose, while n3 was still low, and MO returned up to
 0.24 pC a cycle from out.
 
+The NAND's pull-down has Vin of gate drive, and at slow_cold, 0.55 V it left clk4 at 0.37 V
+within clk1's high time, so MO conducted backwards from out into n3 while n3 was low. clk4 is
+therefore also pulled down by a series pair whose gates are the pre-drivers' bootstrapped nodes:
+a PMOS gated by pu1 (clk1's PMOS gate, about -0.8 Vin while clk1 is driven high) and an NMOS
+gated by pd2 (clk2's NMOS gate, about 1.8 Vin during ph1). The pair conducts from clk1's rise
+until pd2 falls at the end of ph1, which is before pd1 pulls clk1 down; a pull-down on pu1
+alone stayed on until clk1 fell and fought the pull-up for the whole dead time. lepvo_drv4 thus
+has the ports clk, early, pu, pd, out, vin and vss, and the core wires pu1 and pd2 to it.
+
 Stage sizes
 -----------
 
@@ -125,7 +134,7 @@ The drawn core
 The plan leaves the split between drawn and schematic cells open. The drawn cell, lepvo_core,
 holds everything that carries the pump's charge or sits on a boosted node: the three stages, the
 output stage, every pumping, kill and output capacitor, the final clock stages (lepvo_fin1,
-lepvo_fin2), the kill clocks' final stages (lepvo_killfin) and clk4's NAND (lepvo_drv4). The clock
+lepvo_fin2), the kill clocks' final stages (lepvo_killfin) and clk4's driver (lepvo_drv4). The clock
 generator and the pre-drivers stay schematic cells outside it. layout/lepvo_core.py draws it with
 the three stages alike in orientation and wiring, each pumping capacitor as 20 MIM units of
 27.4 um on an equal strap from its clock, and clk1's final stage as two halves (each PMOS 20 um,

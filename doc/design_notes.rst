@@ -552,3 +552,41 @@ at slow_cold), and it would put about 3 Vin (2.25 V at 0.75 V) between MS3's gat
 the 1.95 V rating. The next design is therefore a start-up mode: C5 driven by a 2 Vin clock while
 the output is low, and by clk2 once it is up, with the switch-over and its detector reviewed before
 they are built.
+
+clk4 left high at slow_cold once the pump runs
+----------------------------------------------
+Fault: after the supply steps from 0.75 V to 0.55 V at slow_cold, the running pump's ripple grew to
+53.8 mV over 95 to 100 us, against at most 30 mV (step bench run for 100 us, extracted core, signoff sim
+on commit 3e82ecf). The pump bench had called the row met at slow_cold because its pump there does not
+start (6.2 mV at 0.042 V).
+
+Cause: lepvo_drv4 pulled clk4 down only through the NAND's two series NMOS with Vin of gate drive, so
+within clk1's high time clk4 fell no lower than 0.37 V. C4 then barely moved n4, MO's gate stayed above
+out less a threshold while n3 was low, and MO conducted backwards from out into n3. An ideal driver of
+lepvo_drv4's logic on clk4 (300 ohm) gives 19.3 mV, which names the cause.
+
+Runs, each a copy of signoff's step deck at slow_cold, 0.55 V (figures over 95 to 100 us) and of its
+pump deck at tt, 0.6 V with the time step capped at 0.25 ns (efficiency over 25 to 30 us), extracted
+core with one pull-down added to clk4 as a schematic device:
+
+=========================================================  ==========  ========  ============
+pull-down added to clk4                                    ripple, sc  out, sc   tt
+=========================================================  ==========  ========  ============
+none                                                       53.8 mV     1.803 V   40.35 %
+NMOS 10 um gated by pd2                                    57.2 mV     1.786 V   35.40 %
+PMOS 10 um to vss gated by pu1                             14.0 mV     1.929 V   39.51 %
+PMOS 5 um gated by pu1                                     13.9 mV     1.928 V   39.66 %
+PMOS 5 um gated by pu1, MAp (clk1's pull-up) taken out     14.0 mV     1.928 V   39.79 %
+NMOS 4 um on a node that pu1 passes from pd2, reset by pd1 37.1 mV     1.893 V   39.59 %
+PMOS (pu1) over NMOS (pd2), 10 um each, in series          14.6 mV     1.895 V   40.15 %
+PMOS (pu1) over NMOS (pd2), 5 um each, in series           14.7 mV     1.912 V   40.32 %
+=========================================================  ==========  ========  ============
+
+pd2 rises about a stage before clk1 does, so a pull-down on pd2 alone turns MO on while n3 is still
+low. pu1 falls with clk1's rise but is released only with pd1's rise, so a pull-down on pu1 alone
+stays on after early2 has fallen: at tt the pull-down carried 311 fC a cycle against MBp, the cost of
+the 0.7 to 0.8 points. In series, the pair conducts from pu1's fall (clk1's rise) to pd2's fall (the
+end of ph1, at about early2's fall), so it costs 0.03 points at tt and mends the ripple.
+
+Fix: the series pair MCp (6 um, gate pu1) and MCn (5 um, gate pd2) in lepvo_drv4, drawn as a third
+column of the clk4 driver in layout/lepvo_core.py.

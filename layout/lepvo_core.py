@@ -24,8 +24,8 @@ SIZES = {
     # lepvo_killfin
     "KN": ("n", 10, 0.5, 2), "KP": ("p", 12, 0.35, 2),
     # lepvo_drv4
-    "AN": ("n", 10, 0.5, 2), "BN": ("n", 10, 0.5, 2), "AP": ("p", 12, 0.35, 2), "BP": ("p", 12, 0.35, 2),
-    "CN": ("n", 5, 0.35, 1), "CP": ("p", 6, 0.35, 1),
+    "AN": ("n", 10, 0.5, 2), "BN": ("n", 10, 0.5, 2), "BP": ("p", 12, 0.35, 2),
+    "CN": ("n", 3, 0.35, 1), "CP": ("p", 3, 0.35, 1),
 }
 # MIM capacitors: unit side (um), columns, rows
 CAPS = {"C": (27.4, 5, 4), "CU": (25, 1, 1), "C4": (22.35, 2, 1), "C5": (22.4, 1, 1), "C6": (22.4, 1, 1),
@@ -471,46 +471,56 @@ def driver(name, nk, pk, split, tie_ns=True, join_d=True, tie_ps=True, txl=2.2, 
 
 @functools.lru_cache(None)
 def nand():
-    """lepvo_drv4: column A (MAp over MAn, gate clk), column B (MBp over MBn, gate early) and
-    column C (MCp over MCn in series, gates pu and pd).
+    """lepvo_drv4's logic stage: column A (MAn, gate clk) and column B (MBp over MBn, gate early).
 
-    out is A's drain box, B's PMOS drain and C's PMOS drain; x joins A's NMOS source to B's NMOS
-    drain on a met3 jumper, and y C's PMOS source to its NMOS drain on another.
-    Returns the cell and its ports: o, g (clk), ge (early), gp (pu), gn (pd), vin, vss.
+    out is A's drain, carried up on met2 to B's PMOS drain; x joins A's NMOS source to B's NMOS drain
+    on a met3 jumper. Returns the cell and its ports: o, g (clk), ge (early), vin, vss.
     """
     c = ly.create_cell("lepvo_nand")
-    a, pa = driver("lepvo_nand_a", "AN", "AP", False, tie_ns=False, txr=0.3)
-    b, pb = driver("lepvo_nand_b", "BN", "BP", False, join_d=False, txl=0.3, txr=0.3)
-    cc, pc = driver("lepvo_nand_c", "CN", "CP", True, join_d=False, tie_ps=False)
-    ta = place(c, a, 0, 0)
-    tb = place(c, b, (ta * a.dbbox()).right + 3.0 - b.dbbox().left, 0)
-    tc = place(c, cc, (tb * b.dbbox()).right + 3.0 - cc.dbbox().left, 0)
-    o, bdp, cdp = ta * pa["o"], tb * pb["dp"], tc * pc["dp"]
+    n, pn = mos(*SIZES["AN"])
+    ta = place(c, n, 0, 0, flip=True)
+    nb = ta * n.dbbox()
+    gn, dn, asn = (ta * pn[k] for k in ("g", "d", "s"))
+    xg = nb.left - 0.4
+    rect(c, "m1", xg - 0.2, gn.bottom, gn.left, gn.top)
+    via(c, xg, gn.center().y)
+    sa = tap(c, "p", nb.left - 2.2, nb.bottom - 0.8, nb.right + 0.3, nb.bottom - 0.3)
+    b, pb = driver("lepvo_nand_b", "BN", "BP", False, join_d=False, txl=0.3)
+    tb = place(c, b, nb.right + 0.3 + 3.0 - b.dbbox().left, 0)
+    bdp, bdn = tb * pb["dp"], tb * pb["dn"]
+    o = rect(c, "m2", dn.left, dn.bottom, dn.right, bdp.top)
     rect(c, "m2", o.right - 0.1, bdp.bottom, bdp.left, bdp.top)
-    # B's and C's PMOS drains on met2, on the upper part of the buses, clear of C's gate escape
-    rect(c, "m2", bdp.right - 0.1, max(bdp.bottom, cdp.bottom) + 0.5, cdp.left + 0.1, min(bdp.top, cdp.top))
-    asn, bdn = ta * pa["sn"], tb * pb["dn"]
     xj = (o.right + bdp.left) / 2
     rect(c, "m2", asn.right, asn.bottom, xj + 0.2, asn.top)
     rect(c, "m2", xj - 0.2, bdn.bottom, bdn.left, bdn.top)
     via(c, xj, asn.center().y, lo=2)
     via(c, xj, bdn.center().y, lo=2)
     vline(c, xj, asn.center().y, bdn.center().y)
-    # y: C's PMOS source down to its NMOS drain, a met3 jumper over the PMOS drain bus
-    csp, cdn = tc * pc["sp"], tc * pc["dn"]
-    yj = (max(csp.left, cdn.left) + min(csp.right, cdn.right)) / 2
-    via(c, yj, csp.center().y, lo=2)
-    via(c, yj, cdn.center().y, lo=2)
-    vline(c, yj, csp.center().y, cdn.center().y)
-    # Supplies joined on met1 across the three columns
-    va, vc, sa, sc = ta * pa["vin"], tc * pc["vin"], ta * pa["vss"], tc * pc["vss"]
-    assert abs(va.bottom - vc.bottom) < 1e-6 and abs(sa.bottom - sc.bottom) < 1e-6, "the columns' taps must line up"
-    vin = rect(c, "m1", va.left, va.bottom, vc.right, va.top)
-    vss = rect(c, "m1", sa.left, sa.bottom, sc.right, sa.top)
-    g, ge = ta * db.DPoint(*pa["g"]), tb * db.DPoint(*pb["g"])
-    gp, gn = tc * db.DPoint(*pc["gp"]), tc * db.DPoint(*pc["gn"])
-    return c, {"o": o, "g": (g.x, g.y), "ge": (ge.x, ge.y), "gp": (gp.x, gp.y), "gn": (gn.x, gn.y),
-               "vin": vin, "vss": vss}
+    # vss joined on met1 across the two columns; vin is B's tap
+    sb = tb * pb["vss"]
+    vss = rect(c, "m1", sa.left, sa.bottom, sb.right, sa.top)
+    ge = tb * db.DPoint(*pb["g"])
+    return c, {"o": o, "g": (xg, gn.center().y), "ge": (ge.x, ge.y), "vin": tb * pb["vin"], "vss": vss}
+
+
+@functools.lru_cache(None)
+def pulldown():
+    """lepvo_drv4's bootstrapped pull-down: MCp (gate pu) over MCn (gate pd), in series.
+
+    y joins MCp's source to MCn's drain on a met3 jumper; MCp's drain bus runs right to o, above
+    MCn's gate escape, where clk4 rises to the band. Returns the cell and its ports: o, gp (pu),
+    gn (pd), vin, vss.
+    """
+    c, ports = driver("lepvo_clk4_pd", "CN", "CP", True, join_d=False, tie_ps=False)
+    sp, dn, dp = ports["sp"], ports["dn"], ports["dp"]
+    yj = (max(sp.left, dn.left) + min(sp.right, dn.right)) / 2
+    via(c, yj, sp.center().y, lo=2)
+    via(c, yj, dn.center().y, lo=2)
+    vline(c, yj, sp.center().y, dn.center().y)
+    xo = ports["gn"][0]
+    rect(c, "m2", dp.right - 0.1, dp.bottom, xo + 0.2, dp.top)
+    o = db.DBox(xo - 0.2, dp.center().y - 0.2, xo + 0.2, dp.center().y + 0.2)
+    return c, {"o": o, "gp": ports["gp"], "gn": ports["gn"], "vin": ports["vin"], "vss": ports["vss"]}
 
 
 # The core -------------------------------------------------------------------------------
@@ -536,8 +546,9 @@ def core():
     clk, cp = driver("lepvo_clkdrv", "FN", "FP", True)
     kill, kp = driver("lepvo_killdrv", "KN", "KP", False)
     nd, np_ = nand()
-    ydrv = -BAND_H - 1.0 - max(d.dbbox().top for d in (clk, kill, nd))
-    inp = Tracks(ydrv + min(d.dbbox().bottom for d in (clk, kill, nd)) - 1.0, INPUTS, -BAND_PITCH, w=BAND_W)
+    pdn, pp = pulldown()
+    ydrv = -BAND_H - 1.0 - max(d.dbbox().top for d in (clk, kill, nd, pdn))
+    inp = Tracks(ydrv + min(d.dbbox().bottom for d in (clk, kill, nd, pdn)) - 1.0, INPUTS, -BAND_PITCH, w=BAND_W)
     rect(top, "m3", xo + 0.2, inp.y["vss"] - 0.5, xo + 0.2 + SW, -BAND_H)
     # clk1's final stage is drawn as two halves, under stages 1 and 3, and clk2's under stage 2,
     # so that each pumping capacitor has a driver of its own right below its strap
@@ -556,7 +567,10 @@ def core():
         t = place(top, kill, k * STAGE_PITCH + 45.0, ydrv)
         placed.append((t, kp, {"g": a, "o": out}))
     t = place(top, nd, 2 * STAGE_PITCH + 45.0, ydrv)
-    placed.append((t, np_, {"ge": "early2", "o": "clk4", "g": "clk1", "gp": "pu1", "gn": "pd2"}))
+    placed.append((t, np_, {"ge": "early2", "o": "clk4", "g": "clk1"}))
+    # clk4's bootstrapped pull-down under stage 2, beside clk2's final stage, so that pd2 runs no further
+    t = place(top, pdn, STAGE_PITCH + 45.0 + kill.dbbox().width() + 3.0 - pdn.dbbox().left, ydrv)
+    placed.append((t, pp, {"gp": "pu1", "gn": "pd2", "o": "clk4"}))
     for t, ports, nets in placed:
         for k, net in nets.items():
             if k == "o":
