@@ -52,8 +52,11 @@ therefore also pulled down by a series pair whose gates are the pre-drivers' boo
 a PMOS gated by pu1 (clk1's PMOS gate, about -0.8 Vin while clk1 is driven high) and an NMOS
 gated by pd2 (clk2's NMOS gate, about 1.8 Vin during ph1). The pair conducts from clk1's rise
 until pd2 falls at the end of ph1, which is before pd1 pulls clk1 down; a pull-down on pu1
-alone stayed on until clk1 fell and fought the pull-up for the whole dead time. lepvo_drv4 thus
-has the ports clk, early, pu, pd, out, vin and vss, and the core wires pu1 and pd2 to it.
+alone stayed on until clk1 fell and fought the pull-up for the whole dead time. The NAND's
+pull-up on clk1 is left out, because it fought the pair from pu1's fall until clk1 had risen;
+clk4 is held high by C4 from early's rise until pu1 falls, while n3 is low. lepvo_drv4 thus has
+the ports clk, early, pu, pd, out, vin and vss, and the core wires pu1 and pd2 to it. The pair
+(3 um each) is drawn under stage 2, beside clk2's final stage, so that pd2's wire stays short.
 
 Stage sizes
 -----------
