@@ -570,18 +570,18 @@ pump deck at tt, 0.6 V with the time step capped at 0.25 ns (efficiency over 25 
 core of commit 3e82ecf with one pull-down added to clk4 as a schematic device, each copy with
 signoff's .spiceinit:
 
-=========================================================  ==========  ========  ============
-pull-down added to clk4                                    ripple, sc  out, sc   tt
-=========================================================  ==========  ========  ============
-none                                                       53.8 mV     1.803 V   41.03 %
-NMOS 10 um gated by pd2                                    57.7 mV     1.775 V   35.86 %
-PMOS 10 um to vss gated by pu1                             14.4 mV     1.913 V   40.17 %
-PMOS 5 um gated by pu1                                     14.3 mV     1.913 V   40.33 %
-PMOS 5 um gated by pu1, MAp (clk1's pull-up) taken out     14.3 mV     1.913 V   40.47 %
-NMOS 4 um on a node that pu1 passes from pd2, reset by pd1 38.5 mV     1.885 V   40.14 %
-PMOS (pu1) over NMOS (pd2), 10 um each, in series          14.9 mV     1.883 V   40.62 %
-PMOS (pu1) over NMOS (pd2), 5 um each, in series           14.5 mV     1.899 V   40.92 %
-=========================================================  ==========  ========  ============
+==========================================================  ==========  =======  =======
+pull-down added to clk4                                     ripple, sc  out, sc  tt
+==========================================================  ==========  =======  =======
+none                                                        53.8 mV     1.803 V  41.03 %
+NMOS 10 um gated by pd2                                     57.7 mV     1.775 V  35.86 %
+PMOS 10 um to vss gated by pu1                              14.4 mV     1.913 V  40.17 %
+PMOS 5 um gated by pu1                                      14.3 mV     1.913 V  40.33 %
+PMOS 5 um gated by pu1, MAp (clk1's pull-up) taken out      14.3 mV     1.913 V  40.47 %
+NMOS 4 um on a node that pu1 passes from pd2, reset by pd1  38.5 mV     1.885 V  40.14 %
+PMOS (pu1) over NMOS (pd2), 10 um each, in series           14.9 mV     1.883 V  40.62 %
+PMOS (pu1) over NMOS (pd2), 5 um each, in series            14.5 mV     1.899 V  40.92 %
+==========================================================  ==========  =======  =======
 
 pd2 rises about a stage before clk1 does, so a pull-down on pd2 alone turns MO on while n3 is still
 low. pu1 falls with clk1's rise but is released only with pd1's rise, so a pull-down on pu1 alone
@@ -591,17 +591,17 @@ early2's fall), and mends the ripple for about 0.1 point.
 
 Drawn, the pair cost more (the same two decks, extracted core of each commit):
 
-=====================================================================  ==========  ========  =======
-drawing                                                                ripple, sc  out, sc   tt
-=====================================================================  ==========  ========  =======
-6 um and 5 um beside the NAND under stage 3 (commit cfe677b)           15.2 mV     1.860 V   40.36 %
-the same column under stage 2, beside clk2's final stage               14.8 mV     1.886 V   40.60 %
-and MAp taken out                                                      14.8 mV     1.886 V   40.75 %
-and MAp on pd2 instead of clk1, 12 um                                                        40.50 %
-and MAp on pd2, 2 um                                                                         40.67 %
-and MAp taken out, the pair 3 um each                                  14.6 mV     1.892 V   40.88 %
-and MAp taken out, the pair 2 um each                                  14.5 mV     1.893 V   40.90 %
-=====================================================================  ==========  ========  =======
+============================================================  ==========  =======  =======
+drawing                                                       ripple, sc  out, sc  tt
+============================================================  ==========  =======  =======
+6 um and 5 um beside the NAND under stage 3 (commit cfe677b)  15.2 mV     1.860 V  40.36 %
+the same column under stage 2, beside clk2's final stage      14.8 mV     1.886 V  40.60 %
+and MAp taken out                                             14.8 mV     1.886 V  40.75 %
+and MAp on pd2 instead of clk1, 12 um                                              40.50 %
+and MAp on pd2, 2 um                                                               40.67 %
+and MAp taken out, the pair 3 um each                         14.6 mV     1.892 V  40.88 %
+and MAp taken out, the pair 2 um each                         14.5 mV     1.893 V  40.90 %
+============================================================  ==========  =======  =======
 
 Under stage 3 the pd2 track ran about 190 um from clk2's final stage and took 21 fF of wiring, and
 pu1 11 fF; under stage 2 pd2 takes 8 fF. MAp (gate clk1) fought the pair from pu1's fall until

@@ -38,7 +38,7 @@ extracted by signoff (wiring capacitance), with the clock generator, the pre-dri
 pre-drivers as schematics around it. The whole-pump figures are from `signoff run
 signoff/lepvo.toml` on commit 72b8633 (a clean tree, SIGNOFF OPEN; `make datasheet-run`, record
 build/datasheet/signoff.run), read from its report; the core-alone row is from `signoff run
-signoff/lepvo_core.toml` on commit CORECOMMIT (SIGNOFF PASS: DRC clean, LVS matched). signoff's table says "on the schematic" for the whole-pump rows because the cells around
+signoff/lepvo_core.toml` on commit 551d559 (`make pex`; SIGNOFF PASS: DRC clean, LVS matched; the same circuit and drawing as 72b8633). signoff's table says "on the schematic" for the whole-pump rows because the cells around
 the core have no layout; the core in them is the extracted one. The specification's limits are in
 signoff/lepvo.limits.toml and signoff/lepvo_core.limits.toml, and a figure that misses its limit is
 listed in signoff/pending.
@@ -59,7 +59,7 @@ listed in signoff/pending.
 | largest forward body bias at 0.75 V | 0.359 V (missed) | 0.364 V (missed) | 0.327 V (missed) | at most 0.3 V |
 | output after the supply steps from 0.75 V to 0.55 V (the project's own row) | | 1.883 V | | at least 1.6 V |
 | ripple after the supply steps from 0.75 V to 0.55 V, pump running (the project's own row) | | 15.0 mV | | at most 30 mV |
-| the core alone at 0.55 V, pre-drivers' typical edges (core bench) | CORETT | CORESC | COREFH | at least 1.6 V |
+| the core alone at 0.55 V, pre-drivers' typical edges (core bench) | 2.015 V | 1.823 V | 1.976 V | at least 1.6 V |
 
 The efficiency row reads 40.5 % with the pump bench's time step capped at 2 ns. With the step
 capped at 0.25 ns the same deck gives 40.92 % (debug copy of that run's tt folder, signoff's
