@@ -986,7 +986,8 @@ def changes(by_name):
          "A 1.25 pF capacitor and a refresh device a stage, and a kill buffer and final stage for each phase"),
         ("The output switch's gate on its own clock (clk4) with a set load (MB4)",
          "The output switch stays off through both dead times, and its gate drive does not creep over thousands of "
-         "cycles", "A NAND driver, a 2 pF capacitor and about 0.6 uA (plan budget)"),
+         "cycles", "A driver whose pull-down pair is gated by the pre-drivers' bootstrapped nodes (pu1, pd2), a 2 pF "
+         "capacitor and about 0.9 uA (the clk4 driver's PMOS, charge budget bench)"),
         ("The last stage's gate driver fed from a cross-coupled pair on the output (n5, n6)",
          "The last switch keeps about twice the supply of gate drive at slow_cold",
          "Two 1 pF capacitors and about 3 uA of input current (plan budget)"),
