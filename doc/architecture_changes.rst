@@ -58,6 +58,10 @@ clk4 is held high by C4 from early's rise until pu1 falls, while n3 is low. lepv
 the ports clk, early, pu, pd, out, vin and vss, and the core wires pu1 and pd2 to it. The pair
 (3 um each) is drawn under stage 2, beside clk2's final stage, so that pd2's wire stays short.
 
+Cost: two 3 um devices and 8 fF of wire on pd2. At tt, 0.6 V the pump's efficiency is 40.92 %
+against 41.03 % without the pair (pump deck with 0.25 ns steps, extracted core); the pump bench,
+whose steps reach 2 ns, reads 40.5 % against 41.9 % (signoff run on commit 72b8633).
+
 Stage sizes
 -----------
 
@@ -122,8 +126,7 @@ The final devices (lepvo_fin1: PMOS 40 um and NMOS 20 um; lepvo_fin2: 20 um and 
 at L 0.35 um) are in the drawn core; the bootstrap circuits are pre-driver stages outside it.
 The kill clocks now come from each phase's own pre-driver: clk3 (kills MS_1 and MS_3) is ph1
 four stages late, a stage before pd2 pulls clk2 down, and clk5 (kills MS_2) is ph2 four stages
-late. clk4 is the NAND of clk1 and NOT ph2 three stages late, so it rises before pd1 pulls
-clk1 down.
+late. clk4 rises with NOT ph2 three stages late, before pd1 pulls clk1 down.
 
 Cost: four MIM bootstrap capacitors of 0.1 to 1 pF and 24 small devices a pre-driver; MO is
 80 um (was 40) and C4 2 pF (was 1), because MO's gate has only about 0.5 V of drive while
@@ -147,9 +150,9 @@ The core is 581.21 um by 191.25 um (111,155 um2).
 Cost: the extraction adds 8.1 pF of wiring capacitance, most of it the MIM units' fringe between
 their own plates (about 1.36 pF a pumping capacitor) and 0.47 pF from clk1 to vss; the
 bootstrapped gate pd1 gains 48 fF, because it runs to both halves of clk1's final stage. The whole
-pump at tt, 0.6 V gives 2.236 V at 41.9 % with the extracted core against 2.257 V at 54.7 % with
-the core's schematic, and at slow_cold, 0.55 V it does not start (0.042 V) where the schematic core
-gives 1.93 V (pump bench, signoff run and signoff sim).
+pump at tt, 0.6 V gave 2.236 V at 41.9 % with the extracted core against 2.257 V at 54.7 % with
+the core's schematic, and at slow_cold, 0.55 V it did not start (0.042 V) where the schematic core
+gave 1.93 V (pump bench, signoff run and signoff sim, before clk4's bootstrapped pull-down).
 
 Wells of the switches that move with their nodes
 ------------------------------------------------
