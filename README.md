@@ -247,11 +247,11 @@ $PYTHON_EXE where it is set, else python3). Run these from the project's root:
 passes when signoff ends with SIGNOFF PASS, or with SIGNOFF OPEN, which means that every
 check that failed is listed in signoff/pending. Only SIGNOFF PASS is signed off: the core's
 configuration passes, and the whole pump's is open, so the design is not signed off yet. One
-30 us pump run with the extracted core takes about 26 s of CPU time on one thread. The whole of
-.ci/run on a clean clone of commit 23e2fdc with an empty HOME took 7 minutes 16 s (36 minutes of
-CPU) on 8 cores: 153 tests passed, then SIGNOFF OPEN for the pump (8 of 13 rows met, every miss
-listed in signoff/pending) and SIGNOFF PASS for the core; its figures are those of the tables
-above.
+30 us pump run with the extracted core takes about 26 s of CPU time on one thread, and the step
+bench's 100 us run about 3 minutes at slow_cold. The whole of .ci/run on a clean clone of commit
+718c463 with an empty HOME took 8 minutes 10 s (40 minutes of CPU) on 8 cores: 156 tests passed,
+then SIGNOFF OPEN for the pump (9 of 14 rows met, every miss listed in signoff/pending) and
+SIGNOFF PASS for the core; its figures are those of the tables above.
 
 ## Documents
 
