@@ -475,6 +475,11 @@ K7 are from that review; the fix column is the circuit as now built.
      - high
      - Series pair on pu1 and pd2 pulls clk4 to vss.
      - Step bench, 100 us: supply_step_ripple.
+   * - G2
+     - Documents gave slow_cold's ripple, from a pump that did not start, without saying so, and tt's 0.5 V start-up against a still-rising mean.
+     - medium
+     - Both worded, beside the running pump's ripple and the final output's start-up.
+     - tests/test_datasheet.py; make datasheet.
    * - K1
      - tt, 0.6 V: the pair costs 0.47 points (40.06 % against 40.53 % without it in the same deck). MAp (gate clk1) conducts against the pair from pu1's fall until clk1 has risen (31 fC a cycle against 6 fC), pd2 falls 3 ns after early2, and the pair and its wiring load pu1 and pd2.
      - high

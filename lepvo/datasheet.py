@@ -12,7 +12,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lepvo import fit, measure, model
+from lepvo import fit, measure, model, rawfile
 from lepvo.rawfile import WaveformError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,6 +46,9 @@ PINS = {
 
 FIGURE_DIGITS = {"V": 3, "mV": 1, "us": 1, "%": 1, "uA": 1}
 SETTLED_US = 20
+# a 60 us run whose output moves less than this over its last 10 us is taken as settled: 0.1 mV/us moves
+# 1.8 V by under 1 % in 100 us
+SETTLED_DRIFT_MV_PER_US = 0.1
 
 
 class DatasheetError(Exception):
@@ -274,6 +277,99 @@ def model_at(corner, run=RUN):
     return matches[0]
 
 
+def idle_corners(values, corners):
+    """Corners whose pump run at the corner's own supply did not start: its output (row vout) settles below
+    measure.START_FLOOR_VIN times that supply, so the steady figures of that run are those of a pump at rest."""
+    found = {value.where: value.value for value in values.get("vout", [])}
+    idle = set()
+    for corner in corners:
+        if corner["name"] not in found:
+            raise DatasheetError(f"the sign-off run has no output (row vout) at {corner['name']}, so it can't "
+                                 "tell whether the pump started there")
+        if found[corner["name"]] < measure.START_FLOOR_VIN * corner["vdd"]:
+            idle.add(corner["name"])
+    return idle
+
+
+def settled_startup(corner, supply, run=RUN):
+    """The yield bench's 60 us transistor pump at a corner and supply: its output over its last 5 us, that
+    output's drift, and the time to 90 % of it (measure.startup) with whether it was reached.
+
+    None where the yield bench has no run at that corner and supply."""
+    folder = Path(run) / "spec" / "yield" / f"{corner}_vdd_{supply:g}"
+    if not folder.is_dir():
+        return None
+    figures = printed_figures(_read_text(folder / "command.log", "yield bench log"))
+    _need(figures, ("transistor_vout_v", "transistor_drift_mv_per_us"), f"yield bench's {corner}, {supply:g} V")
+    try:
+        waves = rawfile.read(folder / "pump.raw")
+        time, vout = waves["time"], waves["v(out)"]
+    except (WaveformError, KeyError) as error:
+        raise DatasheetError(f"{folder}/pump.raw can't give the output: {error}") from None
+    startup_us, reached = measure.startup(time, vout, figures["transistor_vout_v"], supply)
+    return {"vout_v": figures["transistor_vout_v"], "drift_mv_per_us": figures["transistor_drift_mv_per_us"],
+            "startup_us": startup_us, "reached": reached, "stop_us": time[-1] * 1e6}
+
+
+def settled_words(settled, limit_us=None):
+    """What the yield bench's longer run says of the final output, in words."""
+    if abs(settled["drift_mv_per_us"]) >= SETTLED_DRIFT_MV_PER_US:
+        return (f"the output still moves at {settled['stop_us']:.0f} us ({settled['vout_v']:.3f} V, "
+                f"{settled['drift_mv_per_us']:+.2f} mV/us), so its final value is not known")
+    if not settled["reached"]:
+        return f"the output does not reach the start-up floor in {settled['stop_us']:.0f} us"
+    missed = f", over the {limit_us:g} us limit" if limit_us is not None and settled["startup_us"] > limit_us else ""
+    return f"{settled['startup_us']:.1f} us to 90 % of the final {settled['vout_v']:.3f} V{missed}"
+
+
+@dataclass
+class Note:
+    """Words that a row's figure at a corner needs beside it, and whether what they tell misses the row."""
+    words: str
+    misses: bool
+
+
+def row_notes(results, corners, values, run=RUN):
+    """Words that a row's figure at a corner needs beside it: {row name: {corner: Note}}.
+
+    The ripple row's figure at a corner where the pump did not start is that of a pump at rest; the running
+    pump's figure there is the supply step's ripple. A start-up row's figure later than SETTLED_US is taken
+    against an output that still rises in the steady window; the yield bench's longer run gives the final one."""
+    by_name = {result.row.name: result for result in results}
+    notes = {}
+    ripple = by_name.get("ripple")
+    if ripple is not None and ripple.values:
+        running = {value.where.split()[0]: value.value for value in values.get("supply_step_ripple", [])}
+        for corner in sorted(idle_corners(values, corners)):
+            words = "from a pump that did not start"
+            misses = corner not in running or running[corner] > ripple.row.max
+            if corner in running:
+                words += (f" (the running pump there {'misses' if misses else 'meets'} the row at "
+                          f"{figure_text(running[corner], 'mV')} after the supply step, row supply_step_ripple)")
+            else:
+                words += " (no run of the running pump there)"
+            notes.setdefault("ripple", {})[corner] = Note(words, misses)
+    for result in results:
+        if result.row.figure != "pump.startup_us" or "vdd" not in result.row.at:
+            continue
+        for value in result.values:
+            corner = value.where.split()[0]
+            # a run that never reaches the start-up floor counts as its own length (measure.startup)
+            if value.value <= SETTLED_US or value.value >= measure.WINDOW[1] * 1e6:
+                continue
+            settled = settled_startup(corner, result.row.at["vdd"], run)
+            if settled is None:
+                continue
+            # an output whose final value is not known does not meet the row either
+            misses = (not settled["reached"] or settled["startup_us"] > result.row.max
+                      or abs(settled["drift_mv_per_us"]) >= SETTLED_DRIFT_MV_PER_US)
+            notes.setdefault(result.row.name, {})[corner] = Note(
+                "to 90 % of the 25 to 30 us mean, while the output still rises (the yield bench's "
+                f"{settled['stop_us']:.0f} us run there gives " + settled_words(settled, result.row.max) + ")",
+                misses)
+    return notes
+
+
 def view_runs(folder, bench, views, needed):
     """A make target's run record and, for each view of the core, the figures that its bench printed."""
     record = read_record(Path(folder) / f"{bench}.run")
@@ -478,13 +574,22 @@ def where_text(where):
     return ", ".join(parts)
 
 
-def result_line(result, core_extracted):
+def result_line(result, core_extracted, notes=None):
+    """The row's line of the results table; each note is told after its status, and a met row whose note
+    misses it is called not met."""
     row = result.row
+    notes = notes or {}
     status = result.status
+    if status == "met" and any(note.misses for note in notes.values()):
+        status = "not met"
     if row.stretch:
         status += " (stretch)"
     if result.pending and result.status != "met":
         status += ", pending"
+    for corner, note in notes.items():
+        figures = [value.value for value in result.values if value.where.split()[0] == corner]
+        figure = " and ".join(figure_text(value, row.unit) for value in figures)
+        status += f"; at {corner} {figure} is {note.words}"
     if result.worst is None:
         figure = margin = "not measured in this run"
         where = ""
@@ -518,6 +623,28 @@ def corner_cells(result, corners):
     return cells
 
 
+def sweep_settled(points, record, run=RUN):
+    """For each sweep point whose start-up is later than SETTLED_US but reached: the yield bench's longer run at
+    the sweep's corner and the point's supply where that run has the point's load, {(vdd, iload): run or None}."""
+    match = re.search(r"--corner (\S+)", record["command"])
+    if not match:
+        raise DatasheetError(f"the sweep's command names no corner: {record['command']}")
+    late = {}
+    for point in points:
+        if SETTLED_US < point["startup_us"] < measure.WINDOW[1] * 1e6:
+            same_load = math.isclose(point["iload"], fit.LOAD, rel_tol=1e-6)
+            late[(point["vdd"], point["iload"])] = (settled_startup(match.group(1), point["vdd"], run)
+                                                    if same_load else None)
+    return late
+
+
+def noted_cells(result, corners, notes=None):
+    """corner_cells with each corner's note after its figure."""
+    notes = notes or {}
+    return [f"{cell}, {notes[corner].words}" if cell and corner in notes else cell
+            for cell, corner in zip(corner_cells(result, corners), corners)]
+
+
 def write(path=OUTPUT):
     rows, corners = read_rows()
     record, report = check_signoff_run()
@@ -539,9 +666,11 @@ def write(path=OUTPUT):
     for plot in PLOTS:
         if not (ROOT / "doc" / plot).exists():
             raise DatasheetError(f"doc/{plot} is missing: run make datasheet (layout.png: make layout-png)")
+    notes = row_notes(results, corners, values)
+    late = sweep_settled(load, load_record) | sweep_settled(supply, supply_record)
     text = render(rows, corners, results, record, report, core_extracted, load, load_record, load_extracted,
                   supply, supply_record, supply_extracted, (width, height, area, area_source), ports, pending,
-                  tree_state(), models, comparison, budget)
+                  tree_state(), models, comparison, budget, notes, late)
     Path(path).write_text(text)
     print(f"wrote {Path(path).relative_to(ROOT)}: {len(results)} rows, "
           f"{sum(result.status == 'met' for result in results)} met, "
@@ -571,8 +700,10 @@ def tree_state(root=ROOT):
 
 def render(rows, corners, results, record, report, core_extracted, load, load_record, load_extracted,
            supply, supply_record, supply_extracted, size, ports, pending, generated, models=None, comparison=None,
-           budget=None):
+           budget=None, notes=None, late=None):
     width, height, area, area_source = size
+    notes = notes or {}
+    late = late or {}
     signoff_run = run_state(record)
     corner_names = [corner["name"] for corner in corners]
     by_name = {result.row.name: result for result in results}
@@ -664,14 +795,14 @@ def render(rows, corners, results, record, report, core_extracted, load, load_re
     add("| row | conditions | limit | worst figure | where | margin | status | source |")
     add("|---|---|---|---|---|---|---|---|")
     for result in results:
-        add(result_line(result, core_extracted))
+        add(result_line(result, core_extracted, notes.get(result.row.name)))
     add("")
     add("Each row's figures at each corner:")
     add("")
     add("| row | " + " | ".join(corner_names) + " |")
     add("|---|" + "---|" * len(corner_names))
     for result in results:
-        cells = corner_cells(result, corner_names)
+        cells = noted_cells(result, corner_names, notes.get(result.row.name))
         if not any(cells):
             cells = ["not measured in this run"] + [""] * (len(cells) - 1)
         add(f"| {result.row.name} | " + " | ".join(cells) + " |")
@@ -717,11 +848,11 @@ def render(rows, corners, results, record, report, core_extracted, load, load_re
     add("![Output from 0 V at each corner](startup.png)")
     add("")
     startup = by_name.get("startup")
-    startup_cells = corner_cells(startup, corner_names) if startup else []
+    startup_cells = noted_cells(startup, corner_names, notes.get("startup")) if startup else []
     add("v(out) from 0 V at 0.55 V at each corner, and at 0.6 V at tt (pump bench, sign-off run, runs "
         "<corner>_vdd_0.55 and tt_vdd_0.6). The start-up row gives "
-        + ", ".join(f"{name} {cell}" for name, cell in zip(corner_names, startup_cells) if cell)
-        + ", where a run that does not reach 2.5 times its supply counts as the run's length (30 us).")
+        + "; ".join(f"{name} {cell}" for name, cell in zip(corner_names, startup_cells) if cell)
+        + ". A run that does not reach 2.5 times its supply counts as the run's length (30 us).")
     add("")
     add("### Output and efficiency against load")
     add("")
@@ -735,8 +866,9 @@ def render(rows, corners, results, record, report, core_extracted, load, load_re
     for point in load:
         predicted = ("" if tt_model is None else
                      f"{model.vout(fit.pump_from_printed(tt_model, point['iload'])):.3f} V")
+        rising = " (still rising)" if (point["vdd"], point["iload"]) in late else ""
         add(f"| {point['iload'] * 1e6:g} uA | {point['vout_v']:.3f} V | {predicted} | {point['efficiency_pct']:.1f} % | "
-            f"{point['iin_ua']:.1f} uA | {point['ripple_mv']:.1f} mV | {point['startup_us']:.1f} us |")
+            f"{point['iin_ua']:.1f} uA | {point['ripple_mv']:.1f} mV | {point['startup_us']:.1f} us{rising} |")
     if tt_model is not None:
         add("")
         add("The model column is lepvo/model.py with the parameters that the model bench printed at tt in the "
@@ -751,26 +883,30 @@ def render(rows, corners, results, record, report, core_extracted, load, load_re
     add("| supply | output | efficiency | input current | ripple | start-up |")
     add("|---|---|---|---|---|---|")
     for point in supply:
+        rising = " (still rising)" if (point["vdd"], point["iload"]) in late else ""
         add(f"| {point['vdd']:g} V | {point['vout_v']:.3f} V | {point['efficiency_pct']:.1f} % | "
-            f"{point['iin_ua']:.1f} uA | {point['ripple_mv']:.1f} mV | {point['startup_us']:.1f} us |")
+            f"{point['iin_ua']:.1f} uA | {point['ripple_mv']:.1f} mV | {point['startup_us']:.1f} us{rising} |")
     add("")
-    late = [point for point in supply + load if point["startup_us"] > SETTLED_US]
-    for point in late:
-        add(f"At {point['vdd']:g} V and {point['iload'] * 1e6:g} uA the start-up is {point['startup_us']:.1f} us, "
-            f"later than {SETTLED_US:g} us, so the output is still rising in the steady window and that point's "
-            "figures are not final (hollow marker in the plots).")
+    for point in (point for point in supply + load if point["startup_us"] > SETTLED_US):
+        add(f"At {point['vdd']:g} V and {point['iload'] * 1e6:g} uA the output reaches 90 % of its 25 to 30 us mean "
+            f"at {point['startup_us']:.1f} us, later than {SETTLED_US:g} us, so it is still rising in the steady "
+            "window and that point's figures are not final (hollow marker in the plots).")
+        settled = late.get((point["vdd"], point["iload"]))
+        if settled is not None:
+            out[-1] += (f" The yield bench's {settled['stop_us']:.0f} us run of the same pump at the same corner, "
+                        f"supply and load (sign-off run) gives "
+                        + settled_words(settled, startup.row.max if startup else None) + ".")
         add("")
     add("### Ripple")
     add("")
     add("![Output ripple in the steady window](ripple.png)")
     add("")
     ripple = by_name.get("ripple")
-    ripple_cells = dict(zip(corner_names, corner_cells(ripple, corner_names))) if ripple else {}
+    ripple_cells = dict(zip(corner_names, noted_cells(ripple, corner_names, notes.get("ripple")))) if ripple else {}
     add("v(out) less its mean over the steady window, at tt, 0.6 V (run tt) and at fast_hot, 0.75 V "
         "(run fast_hot), both at 5 uA (pump bench, sign-off run). The ripple row, the largest peak-to-peak "
-        "within one clock period from 25 to 30 us, gives "
-        + ", ".join(f"{name} {cell}" for name, cell in ripple_cells.items() if cell)
-        + f" against {ripple.row.limit_text if ripple else 'its limit'}.")
+        "within one clock period from 25 to 30 us, is " + (ripple.row.limit_text if ripple else "held to a limit")
+        + ". It gives " + "; ".join(f"{name} {cell}" for name, cell in ripple_cells.items() if cell) + ".")
     add("")
 
     # area and layout

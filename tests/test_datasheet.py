@@ -3,9 +3,10 @@
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from lepvo import datasheet
+from lepvo import datasheet, rawfile
 from lepvo.datasheet import DatasheetError
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -221,3 +222,135 @@ def test_budget_with_a_missing_figure_fails(tmp_path):
     log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("ms2_returned_fc")))
     with pytest.raises(DatasheetError):
         datasheet.budget_runs(folder)
+
+
+# Words beside a row's figure: the ripple of a pump that did not start, and a start-up taken while the
+# output still rises.
+CORNERS = [{"name": "tt", "vdd": 0.6}, {"name": "slow_cold", "vdd": 0.55}]
+RIPPLE = datasheet.Row("ripple", "pump.ripple_mv", "output ripple", "mV", max=30)
+STARTUP_0V5 = datasheet.Row("startup_0v5", "pump.startup_us", "start-up at 0.5 V", "us", max=20, stretch=True,
+                            at={"vdd": 0.5})
+
+
+def values_of(vout, running=None):
+    """values.csv's rows as read_values gives them: the output at each corner's supply, and the supply
+    step's ripple at slow_cold where given."""
+    V = datasheet.Value
+    values = {"vout": [V(corner, volts, "V", "schematic") for corner, volts in vout.items()],
+              "ripple": [V("tt", 15.7, "mV", "schematic"), V("slow_cold", 11.7, "mV", "schematic")]}
+    if running is not None:
+        values["supply_step_ripple"] = [V("slow_cold vdd=0.55", running, "mV", "schematic")]
+    return values
+
+
+def ripple_result(values):
+    return datasheet.judge(RIPPLE, values)
+
+
+def test_idle_corner_is_the_one_below_the_floor():
+    # the floor is 2.5 times the corner's supply: 1.5 V at tt (0.6 V), 1.375 V at slow_cold (0.55 V)
+    assert datasheet.idle_corners(values_of({"tt": 2.228, "slow_cold": 0.105}), CORNERS) == {"slow_cold"}
+    assert datasheet.idle_corners(values_of({"tt": 1.45, "slow_cold": 1.40}), CORNERS) == {"tt"}
+
+
+def test_idle_corner_without_an_output_fails():
+    with pytest.raises(DatasheetError):
+        datasheet.idle_corners(values_of({"tt": 2.228}), CORNERS)
+
+
+def test_ripple_of_a_pump_at_rest_is_told_and_its_running_figure_judges():
+    values = values_of({"tt": 2.228, "slow_cold": 0.105}, running=15.0)
+    result = ripple_result(values)
+    notes = datasheet.row_notes([result], CORNERS, values)["ripple"]
+    assert list(notes) == ["slow_cold"]
+    assert "did not start" in notes["slow_cold"].words and "meets the row at 15.0 mV" in notes["slow_cold"].words
+    assert not notes["slow_cold"].misses
+    line = datasheet.result_line(result, core_extracted=True, notes=notes)
+    assert "| met; at slow_cold 11.7 mV is from a pump that did not start" in line
+    cells = datasheet.noted_cells(result, ["tt", "slow_cold"], notes)
+    assert cells[0] == "15.7 mV" and cells[1].startswith("11.7 mV, from a pump that did not start")
+
+
+@pytest.mark.parametrize("running", [31.0, None])
+def test_ripple_row_is_not_called_met_where_the_running_pump_misses(running):
+    values = values_of({"tt": 2.228, "slow_cold": 0.105}, running=running)
+    result = ripple_result(values)
+    notes = datasheet.row_notes([result], CORNERS, values)["ripple"]
+    assert notes["slow_cold"].misses
+    line = datasheet.result_line(result, core_extracted=True, notes=notes)
+    assert "| not met; at slow_cold 11.7 mV is from a pump that did not start" in line and "| met" not in line
+
+
+def test_ripple_of_running_pumps_has_no_note():
+    values = values_of({"tt": 2.228, "slow_cold": 1.9}, running=15.0)
+    assert datasheet.row_notes([ripple_result(values)], CORNERS, values) == {}
+
+
+def yield_run(tmp_path, corner="tt", vdd="0.5", tau_us=10.0, final=1.8, drift=0.0, stop_us=60.0, raw=True):
+    """A yield bench's folder whose pump output is final * (1 - exp(-t / tau)): 90 % at tau ln 10."""
+    folder = tmp_path / "spec" / "yield" / f"{corner}_vdd_{vdd}"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(f"model: a note line\ntransistor_vout_v = {final}\n"
+                                        f"transistor_drift_mv_per_us = {drift}\n")
+    if raw:
+        time = np.linspace(0, stop_us * 1e-6, 6001)
+        rawfile.write(folder / "pump.raw", {"time": time, "v(out)": final * (1 - np.exp(-time / (tau_us * 1e-6)))})
+    return folder
+
+
+def startup_result(tt_us, slow_cold_us=30.0):
+    V = datasheet.Value
+    return datasheet.judge(STARTUP_0V5, {"startup_0v5": [V("tt vdd=0.5", tt_us, "us", "schematic"),
+                                                         V("slow_cold vdd=0.5", slow_cold_us, "us", "schematic")]})
+
+
+@pytest.mark.parametrize("tau_us, expected", [(10.0, 23.03), (5.0, 11.51)])
+def test_settled_startup_known_answer(tmp_path, tau_us, expected):
+    yield_run(tmp_path, tau_us=tau_us)
+    settled = datasheet.settled_startup("tt", 0.5, tmp_path)
+    assert settled["startup_us"] == pytest.approx(expected, abs=0.02)
+    assert settled["reached"] and settled["vout_v"] == pytest.approx(1.8)
+
+
+def test_settled_startup_without_a_run_is_none_and_without_its_waveform_fails(tmp_path):
+    assert datasheet.settled_startup("tt", 0.5, tmp_path) is None
+    yield_run(tmp_path, raw=False)
+    with pytest.raises(DatasheetError):
+        datasheet.settled_startup("tt", 0.5, tmp_path)
+
+
+def test_settled_startup_with_a_garbled_log_fails(tmp_path):
+    folder = yield_run(tmp_path)
+    (folder / "command.log").write_text("transistor_vout_v = 1.8\n")
+    with pytest.raises(DatasheetError):
+        datasheet.settled_startup("tt", 0.5, tmp_path)
+
+
+def test_late_startup_is_told_against_the_final_output(tmp_path):
+    yield_run(tmp_path, tau_us=10.0)
+    notes = datasheet.row_notes([startup_result(23.1)], CORNERS, {"vout": []}, tmp_path)["startup_0v5"]
+    assert list(notes) == ["tt"]  # slow_cold's 30 us is a run that did not start, not a late start
+    assert "still rises" in notes["tt"].words
+    assert "23.0 us to 90 % of the final 1.800 V, over the 20 us limit" in notes["tt"].words
+    assert notes["tt"].misses
+
+
+def test_startup_in_time_has_no_note_and_a_drifting_output_has_no_final_value(tmp_path):
+    yield_run(tmp_path, tau_us=5.0, drift=0.5)
+    assert datasheet.row_notes([startup_result(11.5)], CORNERS, {"vout": []}, tmp_path) == {}
+    notes = datasheet.row_notes([startup_result(21.0)], CORNERS, {"vout": []}, tmp_path)["startup_0v5"]
+    assert "still moves" in notes["tt"].words and "not known" in notes["tt"].words
+    assert notes["tt"].misses
+
+
+def test_late_sweep_points_take_the_final_output_where_the_load_matches(tmp_path):
+    yield_run(tmp_path, tau_us=10.0)
+    record = {"command": "signoff sim signoff/lepvo.toml pump --corner tt --at vdd=0.5,0.6 --at iload=1u,5u"}
+    points = [{"vdd": 0.5, "iload": 5e-6, "startup_us": 23.1}, {"vdd": 0.5, "iload": 1e-6, "startup_us": 21.0},
+              {"vdd": 0.6, "iload": 5e-6, "startup_us": 6.8}, {"vdd": 0.6, "iload": 1e-6, "startup_us": 30.0}]
+    late = datasheet.sweep_settled(points, record, tmp_path)
+    assert set(late) == {(0.5, 5e-6), (0.5, 1e-6)}
+    assert late[(0.5, 1e-6)] is None
+    assert late[(0.5, 5e-6)]["startup_us"] == pytest.approx(23.03, abs=0.02)
+    with pytest.raises(DatasheetError):
+        datasheet.sweep_settled(points, {"command": "signoff sim signoff/lepvo.toml pump --at vdd=0.5"}, tmp_path)

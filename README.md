@@ -37,7 +37,8 @@ Every figure below is from the extracted core: lepvo_core drawn by layout/lepvo_
 extracted by signoff (wiring capacitance), with the clock generator, the pre-drivers and the kill
 pre-drivers as schematics around it. The whole-pump figures are from `signoff run
 signoff/lepvo.toml` on commit 72b8633 (a clean tree, SIGNOFF OPEN; `make datasheet-run`, record
-build/datasheet/signoff.run), read from its report; the core-alone row is from `signoff run
+build/datasheet/signoff.run), read from its report (the start-up at 0.5 V against the final output
+is read by `make datasheet` from that run's 60 us yield-bench pump); the core-alone row is from `signoff run
 signoff/lepvo_core.toml` on commit 551d559 (`make pex`; SIGNOFF PASS: DRC clean, LVS matched; the same circuit and drawing as 72b8633). signoff's table says "on the schematic" for the whole-pump rows because the cells around
 the core have no layout; the core in them is the extracted one. The specification's limits are in
 signoff/lepvo.limits.toml and signoff/lepvo_core.limits.toml, and a figure that misses its limit is
@@ -50,8 +51,8 @@ listed in signoff/pending.
 | output at the corner's supply, 5 uA | 2.228 V | 0.105 V (missed) | 2.762 V | at least 1.6 V |
 | start-up at 0.55 V | 9.0 us | not reached (missed) | 6.9 us | at most 20 us |
 | start-up at 0.55 V, 10 mismatch seeds | | none starts (missed) | | at most 20 us |
-| start-up at 0.5 V (stretch) | 23.1 us (missed) | not reached (missed) | 9.4 us | at most 20 us |
-| ripple at the corner's supply | 15.7 mV | 11.7 mV (not started) | 24.9 mV | at most 30 mV |
+| start-up at 0.5 V (stretch) | 23.1 us (missed), to 90 % of the 25 to 30 us mean while the output still rises; 23.6 us to 90 % of the final 1.788 V (yield bench, 60 us) | not reached (missed) | 9.4 us | at most 20 us |
+| ripple at the corner's supply | 15.7 mV | 11.7 mV, from a pump that did not start; the running pump meets the row after the supply step (15.0 mV, the supply-step ripple row) | 24.9 mV | at most 30 mV |
 | efficiency at 0.6 V | 40.5 % | | | at least 40 % |
 | input current at 0.6 V | 45.8 uA | | | at most 80 uA |
 | unloaded output at 0.75 V | 2.910 V | 2.913 V | 2.854 V | at most 3.0 V |
