@@ -375,6 +375,16 @@ transfer switches).
      - high
      - Not built. Kicks of Vin swing move each gate about a falling mean level (MN_k's gate u_k rests between 0 and 0.5 V), kicks from pd1 and pd2 collapse their bootstraps, and the best real 2 Vin kick (clock-coupled boost nodes with a cross-coupled reset) starts in 25.1 us at 36.9 % efficiency at tt.
      - Ideal 2 Vin kicks of 0.2 pF with the ideal clk4 gate: 1.951 V in 22.7 us at slow_cold, 40.3 % at tt (debug runs on commit aa8068e, extracted core). slow_cold rows and startup_mismatch listed.
+   * - F9
+     - Extraction took 13 points of efficiency (54.7 % schematic, 41.9 % extracted, tt, 0.6 V), leaving 1.9 points, and no document said where 24.5 uA of the input current went.
+     - medium
+     - The charge budget bench (benches/budget.py, make budget) splits the input current by block and each switch's charge by cause, with the core extracted and as its schematic.
+     - make budget on commit 72b8633: 45.92 uA extracted, 37.10 uA schematic, the final clock PMOS of clk1 and clk2 the largest (README, section Charge budget). Efficiency row: 40.5 % at tt (sign-off run on 72b8633).
+   * - F10
+     - The yield is computed at 0.5 V, where the model is not held to the transistors: the transistor pump does not start at slow_cold.
+     - medium
+     - Built in part: the yield bench runs the transistor pump 60 us beside the model at the yield's supply at each corner and prints both outputs; the datasheet says slow_cold's yield is that of a pump that runs. The bench does not print their difference against 60 mV or a validity verdict; listed as yield-validity.
+     - Yield bench, sign-off run on 72b8633: model 1.813, 1.755, 1.752 V; transistor pump 1.788, 0.001, 1.768 V (tt, slow_cold, fast_hot).
 
 Review of a proposed start-up drive
 -----------------------------------
