@@ -250,7 +250,7 @@ check that failed is listed in signoff/pending. Only SIGNOFF PASS is signed off:
 configuration passes, and the whole pump's is open, so the design is not signed off yet. One
 30 us pump run with the extracted core takes about 26 s of CPU time on one thread, and the step
 bench's 100 us run about 3 minutes at slow_cold. The whole of .ci/run on a clean clone of commit
-97004f1 with an empty HOME took 8 minutes 27 s (40 minutes of CPU) on 8 cores: 169 tests passed,
+6b8b797 with an empty HOME took 9 minutes 18 s (46 minutes of CPU) on 8 cores: 169 tests passed,
 then SIGNOFF OPEN for the pump (9 of 14 rows met, every miss listed in signoff/pending) and
 SIGNOFF PASS for the core; its figures are those of the tables above.
 
